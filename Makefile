@@ -1,0 +1,26 @@
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIGS = primitives rectifier monitor
+
+.PHONY: all build signoff test clean
+
+all: signoff
+
+build:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no magicrc at $(MAGICRC)" >&2; exit 1; }
+	$(MAGIC) primitives/build.tcl </dev/null
+
+# every configuration runs, and any that fails fails the target
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+test: build
+	sh tests/run.sh
+
+clean:
+	rm -rf build

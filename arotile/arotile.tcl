@@ -1,0 +1,9 @@
+namespace eval arotile {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules params draw emit guard_ring mos} {
+    source [file join $arotile::root $part.tcl]
+}
+
+package provide arotile 0.1

@@ -1,0 +1,86 @@
+# Every distance is in nm. The last column names the sky130 rule that the
+# value implements, or the model file that bounds a device size.
+
+namespace eval arotile::rules {
+    variable table {
+        grid             5     x.1b        "manufacturing grid"
+        poly_width       150   poly.1a     "poly width"
+        poly_space       210   poly.2      "poly spacing"
+        poly_diff_space  75    poly.4      "field poly to diffusion"
+        poly_endcap      130   poly.8      "poly extension past the gate"
+        diff_endcap      250   poly.7      "diffusion extension past the gate"
+        mv_diff_width    290   difftap.14  "thick-oxide diffusion width"
+        tap_width        150   difftap.1   "tap width"
+        ndiff_ptap_space 370   difftap.15b "thick-oxide diffusion to opposite tap"
+        nwell_mv_pdiff   330   difftap.17  "n-well enclosure of thick-oxide p+ diffusion"
+        nwell_mv_ntap    330   difftap.19  "n-well enclosure of thick-oxide n+ tap"
+        ndiff_nwell      340   difftap.9   "n+ diffusion to n-well"
+        nwell_width      840   nwell.1     "n-well width"
+        licon            170   licon.1     "contact size"
+        licon_space      170   licon.2     "contact spacing"
+        diff_licon       40    licon.5a    "diffusion enclosure of contact"
+        diff_licon_end   60    licon.5c    "diffusion enclosure of contact, one direction"
+        tap_licon_end    120   licon.7     "tap enclosure of contact, one direction"
+        poly_licon       50    licon.8     "poly enclosure of contact"
+        poly_licon_end   80    licon.8a    "poly enclosure of contact, one direction"
+        licon_gate       55    licon.11    "diffusion contact to gate"
+        pc_pdiff_space   235   licon.9     "poly contact to p+ diffusion"
+        li_width         170   li.1        "local interconnect width"
+        li_space         170   li.3        "local interconnect spacing"
+        li_licon_end     80    li.5        "local interconnect enclosure of contact, one direction"
+        mcon             170   ct.1        "li to metal 1 contact size"
+        mcon_space       190   ct.2        "li to metal 1 contact spacing"
+        m1_width         140   m1.1        "metal 1 width"
+        m1_space         140   m1.2        "metal 1 spacing"
+        m1_mcon          30    m1.4        "metal 1 enclosure of contact"
+        m1_mcon_end      60    m1.5        "metal 1 enclosure of contact, one direction"
+        via              150   via.1a      "via 1 size"
+        m1_via           55    via.4a      "metal 1 enclosure of via 1"
+        m1_via_end       85    via.5a      "metal 1 enclosure of via 1, one direction"
+        m2_width         140   m2.1        "metal 2 width"
+        m2_space         140   m2.2        "metal 2 spacing"
+        m2_via           55    m2.4        "metal 2 enclosure of via 1"
+        m2_via_end       85    m2.5        "metal 2 enclosure of via 1, one direction"
+        tap_distance     14500 LU.2        "diffusion to the nearest tap of its well"
+    }
+
+    # LU.2 and LU.3 allow 15 um, but Magic's full rules already flag diffusion
+    # about 14.85 um from the tap's edge, so tap_distance keeps 0.5 um back.
+
+    # Sizes the models accept. Widths are per netlist line, from the bins'
+    # wmax in libs.tech/combined/continuous/models_fet.spice.
+    variable devices {
+        nfet_g5v0d10v5 {lmin 500 lmax 20000 wmin 420 wline 1000000 layer mvnfet model nhv_model}
+        pfet_g5v0d10v5 {lmin 500 lmax 20000 wmin 420 wline 1000000 layer mvpfet model phv_model}
+        nfet_03v3_nvt  {lmin 500 lmax 908   wmin 420 wline 100000  layer nnfet  model ntvnative_model}
+    }
+
+    # finger width of our own drawing, not of the models
+    variable finger_wmax 100000
+    variable fingers_max 400
+}
+
+proc arotile::rule {name} {
+    foreach {key value rule about} $arotile::rules::table {
+        if {$key eq $name} {
+            return $value
+        }
+    }
+    error "arotile: no rule named $name"
+}
+
+proc arotile::rule_source {name} {
+    foreach {key value rule about} $arotile::rules::table {
+        if {$key eq $name} {
+            return $rule
+        }
+    }
+    error "arotile: no rule named $name"
+}
+
+proc arotile::device {type key} {
+    if {![dict exists $arotile::rules::devices $type]} {
+        error "arotile: no device type $type"
+    }
+    return [dict get $arotile::rules::devices $type $key]
+}

@@ -1,0 +1,49 @@
+# Counting test cases. A suite sources this file, runs its cases and ends
+# with harness::finish, whose last line tests/run.sh adds up.
+
+namespace eval harness {
+    variable passed 0
+    variable failed 0
+}
+
+proc harness::case {name script} {
+    variable passed
+    variable failed
+    if {[catch {uplevel 1 $script} message]} {
+        incr failed
+        puts "FAIL $name: $message"
+    } else {
+        incr passed
+        puts "PASS $name"
+    }
+}
+
+# the script must fail with a message that matches the regular expression
+proc harness::refused {pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error was raised (expected /$pattern/)"
+    }
+    if {![regexp -- $pattern $message]} {
+        error "the error '$message' does not match /$pattern/"
+    }
+    return $message
+}
+
+proc harness::equal {expected actual} {
+    if {$expected ne $actual} {
+        error "expected '$expected', got '$actual'"
+    }
+}
+
+proc harness::near {expected actual tolerance} {
+    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
+        error "expected $expected within $tolerance, got '$actual'"
+    }
+}
+
+proc harness::finish {} {
+    variable passed
+    variable failed
+    puts "$passed passed, $failed failed"
+    return [expr {$failed > 0}]
+}

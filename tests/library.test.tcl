@@ -1,0 +1,285 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+source [file join $root tests harness.tcl]
+
+# Magic ends a failing script with status 0, so the whole suite is caught
+if {[catch {package require arotile} message]} {
+    puts "FAIL load arotile: $message"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+set output [file join $root build test library]
+file delete -force $output
+file mkdir $output
+arotile::set_output $output
+
+proc written {cell} {
+    global output
+    return [expr {[file exists [file join $output mag $cell.mag]] ||
+                  [file exists [file join $output spice $cell.spice]]}]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc device_lines {cell} {
+    global output
+    set lines {}
+    foreach line [split [read_text [file join $output spice $cell.spice]] \n] {
+        if {[string match X* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# a refused call writes nothing and leaves no cell in Magic
+proc refused {cell pattern script} {
+    set message [uplevel 1 [list harness::refused $pattern $script]]
+    if {[written $cell]} {
+        error "a refused call wrote files for $cell"
+    }
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "a refused call left cell $cell in Magic"
+    }
+    return $message
+}
+
+# gate length
+foreach {type low high} {nfet_g5v0d10v5 0.5 20 pfet_g5v0d10v5 0.5 20 nfet_03v3_nvt 0.5 0.908} {
+    harness::case "$type refuses -l just under $low" {
+        refused bad_l {-l 0.495 .*allowed 0.5 to} {arotile::mos bad_l -type $type -l 0.495}
+    }
+    harness::case "$type accepts -l $low" {
+        arotile::mos_check good_l [list -type $type -l $low]
+    }
+    set above [format %.3f [expr {(floor($high * 200.0) + 1) / 200.0}]]
+    set top [expr {$type eq "nfet_03v3_nvt" ? 0.905 : $high}]
+    harness::case "$type refuses -l just over the model range" {
+        refused bad_l "-l $above is out of range.*to $high um" {arotile::mos bad_l -type $type -l $above}
+    }
+    harness::case "$type accepts -l $top" {
+        arotile::mos_check good_l [list -type $type -l $top]
+    }
+}
+harness::case "native device above 0.908 um names the type" {
+    refused bad_l {nfet_03v3_nvt} {arotile::mos bad_l -type nfet_03v3_nvt -l 0.91}
+}
+
+# finger width and count
+harness::case "refuses -w just under 0.42" {
+    refused bad_w {-w 0.415 is out of range for nfet_g5v0d10v5 \(allowed 0.42 to 100 um\)} {arotile::mos bad_w -w 0.415}
+}
+harness::case "accepts -w 0.42" {
+    arotile::mos_check good_w {-w 0.42}
+}
+harness::case "refuses -w just over 100" {
+    refused bad_w {-w 100.005 is out of range} {arotile::mos bad_w -w 100.005}
+}
+harness::case "accepts -w 100" {
+    arotile::mos_check good_w {-w 100 -guard 1}
+}
+harness::case "refuses -w off the 5 nm grid" {
+    refused bad_w {-w 0.4213 is not on the 0.005 um grid} {arotile::mos bad_w -w 0.4213}
+}
+harness::case "refuses -nf 0" {
+    refused bad_nf {-nf 0 is out of range \(allowed 1 to 400\)} {arotile::mos bad_nf -nf 0}
+}
+harness::case "accepts -nf 1 and 400" {
+    arotile::mos_check good_nf {-nf 1}
+    arotile::mos_check good_nf {-nf 400}
+}
+harness::case "refuses -nf 401" {
+    refused bad_nf {-nf 401 is out of range} {arotile::mos bad_nf -nf 401}
+}
+harness::case "refuses a fractional -nf" {
+    refused bad_nf {-nf '2.5' is not an integer} {arotile::mos bad_nf -nf 2.5}
+}
+harness::case "refuses an unknown -type" {
+    refused bad_type {-type 'nfet_01v8' is not one of nfet_g5v0d10v5} {arotile::mos bad_type -type nfet_01v8}
+}
+harness::case "refuses -guard 2" {
+    refused bad_guard {-guard '2' is not 0 or 1} {arotile::mos bad_guard -guard 2}
+}
+
+# latch-up distance to the body tap
+harness::case "tap row refuses diffusion just past 14.5 um" {
+    refused bad_tap {puts diffusion 14.505 um from the tap row \(allowed at most 14.5 um\)} {arotile::mos bad_tap -w 13.425}
+}
+harness::case "tap row accepts diffusion at 14.5 um" {
+    arotile::mos_check good_tap {-w 13.42}
+}
+harness::case "guard ring refuses the middle of a wide array past 14.5 um" {
+    refused bad_tap {from the guard ring} {arotile::mos bad_tap -w 28 -nf 60 -guard 1}
+}
+harness::case "guard ring refuses a tall device just past 14.5 um" {
+    refused bad_tap {puts diffusion 14.505 um from the guard ring} {arotile::mos bad_tap -w 26.85 -nf 60 -guard 1}
+}
+harness::case "guard ring accepts a tall device at 14.5 um" {
+    arotile::mos_check good_tap {-w 26.84 -nf 60 -guard 1}
+}
+harness::case "tap distance of a ring is the nearer side in either orientation" {
+    set tall [arotile::mos_tap_distance 26840 500 60 1]
+    set wide [arotile::mos_tap_distance 2000 500 400 1]
+    harness::equal 14500 $tall
+    if {$wide >= $tall} {
+        error "a short, wide device is $wide nm from its ring, not nearer than $tall nm"
+    }
+}
+
+# garbled input
+foreach value {abc inf nan 0x10 {} 1e {0.5 0.6}} {
+    harness::case "refuses -w '$value'" {
+        refused bad_number {-w '.*' is not a number} {arotile::mos bad_number -w $value}
+    }
+}
+harness::case "refuses an option with no value" {
+    refused bad_args {option -l has no value} {arotile::mos bad_args -w 1 -l}
+}
+harness::case "refuses a stray word" {
+    refused bad_args {expected an option, got 'wide'} {arotile::mos bad_args wide 1}
+}
+harness::case "refuses an unknown option" {
+    refused bad_args {unknown option -width} {arotile::mos bad_args -width 1}
+}
+harness::case "refuses an option given twice" {
+    refused bad_args {option -w is given twice} {arotile::mos bad_args -w 1 -w 2}
+}
+foreach name {1abc a-b {} {two words}} {
+    harness::case "refuses cell name '$name'" {
+        refused $name {is not a letter followed by} {arotile::mos $name}
+    }
+}
+
+# guard ring
+harness::case "ring refuses an unknown -type" {
+    refused bad_ring {-type 'x' is not one of p, n} {arotile::guard_ring bad_ring -type x -box {0 0 1 1}}
+}
+harness::case "ring refuses a box of three numbers" {
+    refused bad_ring {is not four coordinates} {arotile::guard_ring bad_ring -box {0 0 1}}
+}
+harness::case "ring refuses an empty box" {
+    refused bad_ring {is empty} {arotile::guard_ring bad_ring -box {1 0 1 1}}
+}
+harness::case "ring refuses a box just under 0.5 um" {
+    refused bad_ring {has a width of 0.495 um \(allowed at least 0.5 um\)} {arotile::guard_ring bad_ring -box {0 0 0.495 1}}
+}
+harness::case "ring accepts a box of 0.5 um" {
+    arotile::guard_ring_check good_ring {-box {0 0 0.5 0.5}}
+}
+harness::case "ring refuses a box off the grid" {
+    refused bad_ring {which is not a number on the 0.005 um grid} {arotile::guard_ring bad_ring -box {0 0 1.0001 1}}
+}
+harness::case "ring refuses both -box and -around" {
+    refused bad_ring {exactly one of -box and -around} {arotile::guard_ring bad_ring -box {0 0 1 1} -around x}
+}
+harness::case "ring refuses neither -box nor -around" {
+    refused bad_ring {exactly one of -box and -around} {arotile::guard_ring bad_ring}
+}
+harness::case "ring refuses a cell not drawn in this session" {
+    refused bad_ring {-around nothing_here is not a cell that arotile has drawn} {arotile::guard_ring bad_ring -around nothing_here}
+}
+
+# what a cell holds
+harness::case "mos writes a layout and a netlist" {
+    arotile::mos t_n2 -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 2
+    if {![written t_n2]} {
+        error "no files for t_n2"
+    }
+    harness::equal {{XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5} {XM2 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5}} [device_lines t_n2]
+}
+harness::case "layout keeps Magic's scale line" {
+    set text [read_text [file join $output mag t_n2.mag]]
+    if {![regexp {\nmagscale 1 2\n} $text]} {
+        error "t_n2.mag has no magscale line"
+    }
+}
+harness::case "every port is labelled on metal in the top cell" {
+    set text [read_text [file join $output mag t_n2.mag]]
+    set found {}
+    foreach {all layer name} [regexp -all -inline {rlabel (metal\d) [-\d ]+ ([A-Z]+)\nport} $text] {
+        lappend found $name
+    }
+    harness::equal {D G S B} $found
+}
+harness::case "the cell records its generator and parameters" {
+    set text [read_text [file join $output mag t_n2.mag]]
+    if {![string match "*string arotile_generator arotile::mos*" $text]} {
+        error "no generator property"
+    }
+    if {![string match "*string arotile_parameters -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 2 -guard 0*" $text]} {
+        error "no parameter property"
+    }
+}
+harness::case "drawing a cell again replaces it" {
+    arotile::mos t_again -w 1 -nf 4
+    arotile::mos t_again -w 1 -nf 1
+    set text [read_text [file join $output mag t_again.mag]]
+    set rects [regexp -all {rect [-\d ]+\n} [lindex [regexp -inline {<< mvnmos >>\n((rect [-\d ]+\n)+)} $text] 1]]
+    harness::equal 1 $rects
+}
+harness::case "one line per finger" {
+    arotile::mos t_wide -type pfet_g5v0d10v5 -w 2 -l 0.5 -nf 3
+    harness::equal [list \
+        {XM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5} \
+        {XM2 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5} \
+        {XM3 D G S B sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5}] [device_lines t_wide]
+}
+harness::case "no line is wider than the model bins of its device" {
+    foreach {type width} {nfet_g5v0d10v5 100 pfet_g5v0d10v5 100 nfet_03v3_nvt 100} {
+        arotile::mos t_line -type $type -w $width -nf 12 -guard 1
+        foreach line [device_lines t_line] {
+            if {![regexp {w=([0-9.]+)} $line all size] || $size > [arotile::device $type wline] / 1000.0} {
+                error "line '$line' is wider than [arotile::device $type wline] nm"
+            }
+        }
+        harness::equal 12 [llength [device_lines t_line]]
+    }
+}
+harness::case "p ring round an NMOS joins its body" {
+    arotile::mos t_inner_n -w 1
+    arotile::guard_ring t_ring_pn -type p -around t_inner_n
+    harness::equal {D G S B} [lindex [regexp -inline {\.subckt t_ring_pn ([A-Z ]+)\n} [read_text [file join $output spice t_ring_pn.spice]]] 1]
+}
+harness::case "n ring round an NMOS is a port of its own" {
+    arotile::guard_ring t_ring_nn -type n -around t_inner_n
+    set text [read_text [file join $output spice t_ring_nn.spice]]
+    if {![string match "*.subckt t_ring_nn D G S B GR\n*" $text]} {
+        error "ports are not D G S B GR"
+    }
+}
+harness::case "ring refuses to enclose itself" {
+    refused t_self {names the ring's own cell} {arotile::guard_ring t_self -around t_self}
+}
+harness::case "a ring round a box has one port" {
+    arotile::guard_ring t_ring_box -type n -box {0 0 2 2}
+    set text [read_text [file join $output spice t_ring_box.spice]]
+    if {![string match "*.subckt t_ring_box B\n.ends*" $text]} {
+        error "unexpected netlist: $text"
+    }
+}
+
+# sweep and signoff list the same cells
+harness::case "sweep and primitives.toml name the same cells" {
+    source [file join $root primitives sweep.tcl]
+    set swept {}
+    foreach {cell generator options} $sweep {
+        lappend swept $cell
+    }
+    set toml [read_text [file join $root signoff primitives.toml]]
+    if {![regexp {cells = \[([^\]]*)\]} $toml all listed]} {
+        error "no cells list in primitives.toml"
+    }
+    set signed {}
+    foreach {all cell} [regexp -all -inline {"([^"]+)"} $listed] {
+        lappend signed $cell
+    }
+    harness::equal [lsort $swept] [lsort $signed]
+}
+
+exit [harness::finish]

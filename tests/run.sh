@@ -1,0 +1,34 @@
+#!/bin/sh
+set -u
+cd "$(dirname "$0")/.."
+
+magicrc="${PDK_ROOT:-}/sky130A/libs.tech/magic/sky130A.magicrc"
+logs=build/test
+mkdir -p "$logs"
+passed=0
+failed=0
+
+. tests/tally.sh
+
+run_suite() {
+    name=$1
+    shift
+    log="$logs/$name.out"
+    "$@" >"$log" 2>&1 </dev/null
+    status=$?
+    cat "$log"
+    if [ "$status" -ne 0 ]; then
+        echo "suite $name exited with status $status"
+    fi
+    set -- $(tally "$log" "$status")
+    passed=$((passed + $1))
+    failed=$((failed + $2))
+}
+
+run_suite tally sh tests/tally.test.sh
+run_suite library magic -dnull -noconsole -rcfile "$magicrc" tests/library.test.tcl
+run_suite delta_v tclsh tests/delta_v.test.tcl
+run_suite sim_point tclsh tests/sim_point.test.tcl
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
