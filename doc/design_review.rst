@@ -162,14 +162,21 @@ not written yet names the part of the work order that brings it:
      - moderate
      - A pfet at w = 1200 um and nf = 12 fails with "could not find a valid
        modelname", while 1000 um simulates.
-     - ``arotile::mos`` writes one device line per group of fingers of at
-       most 1000 um. For nfet_03v3_nvt the group is at most 100 um, because
-       its model bins end at 101 um per line.
+     - ``arotile::mos`` writes one device line per finger, and a finger is
+       at most 100 um wide. This also keeps nfet_03v3_nvt, whose model bins
+       end at 101 um per line, inside its range. Grouping fingers with nf
+       is avoided because ngspice picks the bin by the width of the whole
+       line and evaluates it at the width of one finger, and a 4 um
+       pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um stops on a negative
+       Pclm.
      - A 1200 um switch_array sweep point simulated at tt. In part 1,
-       ``tests/library.test.tcl`` checks the split, and
-       ``tests/sim_point.test.tcl`` runs ``scripts/sim_point.tcl`` (ngspice
-       at tt), which expects one 1200 um line to fail and two 600 um lines
-       to simulate.
+       ``tests/library.test.tcl`` checks that a 1200 um device of 12
+       fingers is written as 12 lines, and ``tests/sim_point.test.tcl``
+       runs ``scripts/sim_point.tcl`` (ngspice at tt) on sweep points and on
+       cases that expect one 1200 um line, one 150 um native line and one
+       4 um pfet line with nf = 2 to fail. The fault
+       ``fingers_on_one_line`` in ``signoff/primitives.toml`` shows that
+       these tests catch a netlist that groups the fingers.
      - Partly in place. The 1200 um switch_array sweep point is not written
        yet and comes with part 2.
    * - 10

@@ -20,7 +20,9 @@ arotile::guard_ring n_sw_ring -type n -around n_sw
 | `arotile::mos CELL` | `-type` nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt; `-w` finger width (0.42 to 100); `-l` gate length (0.5 to 20, native 0.5 to 0.908); `-nf` fingers (1 to 400); `-guard` 0 for a tap row, 1 for a closed guard ring | D (metal 2), G, S, B (metal 1) |
 | `arotile::guard_ring CELL` | `-type` p (p+ tap in the substrate) or n (n+ tap in an n-well); `-box {x1 y1 x2 y2}` for the area inside the ring, or `-around CELL` for a cell drawn earlier | B for a bare ring; around a cell, its ports, with the ring on the body where both are of one kind and on GR otherwise |
 
-The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per group of fingers of at most 1000 um (100 um for nfet_03v3_nvt), because wider lines fall outside the model bins.
+The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per finger. Lines wider than the model bins (1000 um for the 5 V devices, 100 um for nfet_03v3_nvt) have no model, and a line of several fingers with nf can fall into a hole where ngspice picks the bin by the whole width and evaluates the model at one finger's width (a 4 um pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um).
+
+The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide and a guard ring a device whose middle lies within 14.5 um of the ring. Magic's full rules flag diffusion at about 14.85 um from the tap edge (LU.2 allows 15 um), and a larger device is refused.
 
 Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
 
@@ -34,6 +36,8 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make and the
 |---|---|
 | `make` | builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | builds the sweep and runs the library's unit tests, the ΔV script's tests and the ngspice check of sweep points; the last line reads `N passed, N failed` |
+
+`signoff/primitives.toml` also plants two faults of our own. `box_internal_units` sets Magic's box in internal units, which leaves the magscale line out of every saved layout so that it reads back at twice its size, and LVS must fail. `fingers_on_one_line` netlists the fingers on one line with nf, and the ngspice check of the PMOS sweep point must fail.
 
 `.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs both commands and prints `signoff/pending`.
 
