@@ -45,7 +45,8 @@ namespace eval arotile::rules {
     }
 
     # LU.2 and LU.3 allow 15 um, but Magic's full rules already flag diffusion
-    # about 14.85 um from the tap's edge, so tap_distance keeps 0.5 um back.
+    # 14.88 um from a tap row (studies/tap_distance.tcl), so tap_distance
+    # keeps 0.5 um back.
 
     # Sizes the models accept. Widths are per netlist line, from the bins'
     # wmax in libs.tech/combined/continuous/models_fet.spice.

@@ -15,14 +15,29 @@ arotile::mos n_sw -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 16 -guard 1
 arotile::guard_ring n_sw_ring -type n -around n_sw
 ```
 
-| Generator | Options | Ports |
+`arotile::mos CELL` draws a multi-finger transistor with ports D (metal 2), G, S and B (metal 1).
+
+| Option | Values | Default |
 |---|---|---|
-| `arotile::mos CELL` | `-type` nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt; `-w` finger width (0.42 to 100); `-l` gate length (0.5 to 20, native 0.5 to 0.908); `-nf` fingers (1 to 400); `-guard` 0 for a tap row, 1 for a closed guard ring | D (metal 2), G, S, B (metal 1) |
-| `arotile::guard_ring CELL` | `-type` p (p+ tap in the substrate) or n (n+ tap in an n-well); `-box {x1 y1 x2 y2}` for the area inside the ring, or `-around CELL` for a cell drawn earlier | B for a bare ring; around a cell, its ports, with the ring on the body where both are of one kind and on GR otherwise |
+| `-type` | nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt | nfet_g5v0d10v5 |
+| `-w` | finger width, 0.42 to 100 um | 1 |
+| `-l` | gate length, 0.5 to 20 um (nfet_03v3_nvt 0.5 to 0.908 um) | 0.5 |
+| `-nf` | fingers, 1 to 400 | 1 |
+| `-guard` | 0 for a tap row under the source bus, 1 for a closed guard ring | 0 |
 
-The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per finger. Lines wider than the model bins (1000 um for the 5 V devices, 100 um for nfet_03v3_nvt) have no model, and a line of several fingers with nf can fall into a hole where ngspice picks the bin by the whole width and evaluates the model at one finger's width (a 4 um pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um).
+`arotile::guard_ring CELL` draws a closed ring of thick-oxide taps with contacts, local interconnect and a metal 1 strap.
 
-The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide and a guard ring a device whose middle lies within 14.5 um of the ring. Magic's full rules flag diffusion at about 14.85 um from the tap edge (LU.2 allows 15 um), and a larger device is refused.
+| Option | Values | Default |
+|---|---|---|
+| `-type` | p (p+ tap in the substrate) or n (n+ tap in an n-well) | p |
+| `-box {x1 y1 x2 y2}` | the area inside the ring, in um | |
+| `-around CELL` | a cell drawn earlier in the same session, which is copied flat inside the ring | |
+
+Exactly one of `-box` and `-around` is given. A bare ring has the single port B, and its n-well fills the ring so that a PMOS placed inside shares it. Around a cell, the ring keeps that cell's ports. A p ring around an NMOS and an n ring around a PMOS join the cell's body B, and the other two pairings bring the ring out as GR. A bare ring holds no device, which signoff's LVS refuses, so the sweep proves the ring with `-around`.
+
+The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per finger. Lines wider than the model bins (1000 um for the 5 V devices, 100 um for nfet_03v3_nvt) have no model, and a line of several fingers with nf can fall into a hole where ngspice picks the bin by the whole width and evaluates the model at one finger's width (a 4 um pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um stops on a negative Pclm in the case `pfet_one_line_4um_nf2` of `tests/sim_point.test.tcl`).
+
+The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide and a guard ring a device whose middle lies within 14.5 um of the ring. LU.2 allows 15 um, but Magic's full rules already flag a tap row at 14.88 um and pass it at 14.83 um (`studies/tap_distance.tcl`), so the generator keeps 0.5 um back and refuses a larger device.
 
 Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
 
