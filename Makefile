@@ -7,7 +7,7 @@ CONFIGS = primitives rectifier monitor
 all: signoff
 
 tools:
-	@for tool in magic netgen ngspice klayout tclsh signoff; do \
+	@for tool in magic netgen ngspice klayout xschem tclsh signoff; do \
 		command -v $$tool >/dev/null || { echo "$$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }

@@ -168,7 +168,8 @@ not written yet names the part of the work order that brings it:
        is avoided because ngspice picks the bin by the width of the whole
        line and evaluates it at the width of one finger, and a 4 um
        pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um stops on a negative
-       Pclm.
+       Pclm (case ``pfet_one_line_4um_nf2`` of
+       ``tests/sim_point.test.tcl``).
      - A 1200 um switch_array sweep point simulated at tt. In part 1,
        ``tests/library.test.tcl`` checks that a 1200 um device of 12
        fingers is written as 12 lines, and ``tests/sim_point.test.tcl``

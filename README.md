@@ -37,7 +37,7 @@ Exactly one of `-box` and `-around` is given. A bare ring has the single port B,
 
 The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per finger. Lines wider than the model bins (1000 um for the 5 V devices, 100 um for nfet_03v3_nvt) have no model, and a line of several fingers with nf can fall into a hole where ngspice picks the bin by the whole width and evaluates the model at one finger's width (a 4 um pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um stops on a negative Pclm in the case `pfet_one_line_4um_nf2` of `tests/sim_point.test.tcl`).
 
-The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide and a guard ring a device whose middle lies within 14.5 um of the ring. LU.2 allows 15 um, but Magic's full rules already flag a tap row at 14.88 um and pass it at 14.83 um (`studies/tap_distance.tcl`), so the generator keeps 0.5 um back and refuses a larger device.
+The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide (the library tests hold both sides of this edge) and a guard ring a device whose middle lies within 14.5 um of the ring. LU.2 allows 15 um, but Magic's full rules already flag a tap row at 14.88 um and pass it at 14.83 um (`studies/tap_distance.tcl`), so the generator keeps 0.5 um back and refuses a larger device.
 
 Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
 
