@@ -41,7 +41,18 @@ The body tap must reach every point of the diffusion within 14.5 um, so a tap ro
 
 Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
 
-The sweep in `primitives/sweep.tcl` names every instance that is signed off, and `signoff/primitives.toml` lists the same cells. It holds each device type at its minimum and a typical length, with 1, 2 and 16 fingers, with a tap row and with a guard ring, and both ring types around devices of either kind.
+The sweep in `primitives/sweep.tcl` names every instance that is signed off, and `signoff/primitives.toml` lists the same cells. It holds each device type at its minimum and a typical length, with 1, 2 and 16 fingers, with a tap row and with a guard ring, and both ring types around devices of either kind. It also holds every generator at the edges of the range that it accepts, for each device type (the prefixes n5v, p5v and nvt):
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest finger on a tap row | `*_w13p42_l050_nf2` | 2 fingers of 13.42 um |
+| widest finger in a guard ring | `*_w100_l050_nf2_ring` | 2 fingers of 100 um |
+| widest finger in a guard ring at the most fingers | `*_w26p84_nf400_ring` | 400 fingers of 26.84 um |
+| longest gate | `*_w042_l20_nf2`, `nvt_w042_l0905_nf2` | L = 20 um, and 0.905 um for nfet_03v3_nvt, the last grid point under its 0.908 um |
+| most fingers on a tap row | `*_w042_l050_nf400` | 400 fingers of 0.42 um |
+| rings around the largest devices | `ring_n_around_n5v_nf400`, `ring_p_around_p5v_w100` | an n ring and a p ring |
+
+An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates the 100 um, 400-finger and longest-gate cells at tt, so each model bin at the edge is known to exist.
 
 ## Commands
 
@@ -50,7 +61,7 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make and the
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | builds the sweep and runs the library's unit tests, the ΔV script's tests and the ngspice check of sweep points; the last line reads `N passed, N failed` |
+| `make test` | builds the sweep and runs the library's unit tests, the ΔV script's tests, the ngspice check of sweep points and the tests of the native leakage study; the last line reads `N passed, N failed` |
 
 `signoff/primitives.toml` also plants two faults of our own. `box_internal_units` sets Magic's box in internal units, which leaves the magscale line out of every saved layout so that it reads back at twice its size, and LVS must fail. `fingers_on_one_line` netlists the fingers on one line with nf, and the ngspice check of the PMOS sweep point must fail.
 
@@ -64,6 +75,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 |---|---|
 | `arotile/` | the library |
 | `primitives/` | the sweep and its build script |
+| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, and operating points of nfet_03v3_nvt for the bypass devices |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
 | `signoff/` | the configurations, the locked limits and the pending list |
