@@ -2,31 +2,50 @@ Design review
 =============
 
 The architecture of the library and the rectifier was put through a design
-review before any design work started. Each finding below gives the case that
-fails, its severity, the fix that the architecture now contains, and the test
-or run that must cover it. Findings keep the numbers of the design review.
-Findings 1 to 12 concern the architecture as first written. Finding 12 comes
-from simulation on the PDK models rather than from the review itself, and
-findings 13 to 16 come from a second review of the start-up change that
-finding 12 brought in.
+review before any design work started, and again after each change of the
+architecture. Each finding below gives the case that fails, its severity, the
+fix that the architecture now contains, and the test or run that must cover
+it. Findings keep the numbers of the design review. Findings 1 to 12 concern
+the architecture as first written, and finding 12 comes from simulation on the
+PDK models rather than from the review itself. Findings 13 to 16 come from the
+review of the start-up change that finding 12 brought in. Findings 17 to 21
+are the five cases of a second reading of the architecture and the
+specification. The review found that each held for the architecture as it then
+stood, which was changed to two modes set by the present level of VDD.
+Findings 22 to 26 come from the review of that mode change.
 
-The status column gives the state of the library core landing. A test that is
-not written yet names the part of the work order that brings it:
+The figures of a finding are those of the review, worked by hand or simulated
+on the PDK models, unless the status names a run of this project.
+``studies/native_leakage.tcl`` is such a run. It takes operating points of
+nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
+device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
+Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
+
+The status column gives the state of main after the edge cells were added to
+the primitive sweep. A test that is not written yet names the part of the
+work order that brings it:
 
 1. Library core: ``arotile::mos``, ``arotile::guard_ring``, the ΔV script,
    the primitive sweep, and CI with signoff.
-2. Switch arrays with bulk ties and the isolated p-well, with the ``switch``
-   bench (on-resistance of the reference arrays).
+2. Switch arrays with bulk ties, the isolated p-well and its ring type, with
+   the ``switch`` bench (on-resistance of the reference arrays).
 3. Mirrors, common-centroid pairs, MIM capacitor and xhigh_po resistor, with
    the ``matching`` bench.
 4. Comparators COMP1 and COMP2 with the offset bench.
 5. Bias circuit and the quiescent bench.
-6. Rectifier schematic, the conversion and startup benches, and the sizing
-   and start-up studies.
-7. Whole rectifier layout, extraction, the three faults and the guard ring
+6. Rectifier schematic with the switches, the natives and the cross-coupled
+   bulk switches, VNEG from a bench source, the conversion bench and the
+   switch sizing study.
+7. Start and run modes: the AWAKE detector, the VNEG keeper with its clamp,
+   reservoir and bleeder, the MB2 gate drive, and the startup bench.
+8. Restart and standby benches and the MS2 junction study.
+9. Whole rectifier layout, extraction, the three faults and the guard ring
    check (``scripts/check_guard.tcl``).
-8. CACE datasheets and corner crossings.
-9. VOUT-good monitor.
+10. CACE datasheets and corner crossings.
+11. VOUT-good monitor with its load switch.
+
+Every row that a finding adds to the project's own configuration stands in
+``signoff/pending`` until its part lands.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +68,14 @@ not written yet names the part of the work order that brings it:
        series cut the leakage only about threefold.
      - Both bypass devices are turned off once the rectifier runs. Their
        isolated p-well body and the gate of MB1 go to VNEG, a negative bias
-       pumped from the comparator outputs and at 0 V during a cold start.
-       With the body at -1.5 V the leakage is 0.028 uA/um at ff, 85 C. A
-       start-up and leakage study settles the scheme and the widths.
+       that is 0 V in start mode and is pumped below ground in run mode
+       (findings 17 and 18 set the modes). With the body at -1.5 V the
+       leakage is 0.028 uA/um at ff, 85 C. A start-up and leakage study
+       settles the scheme and the widths.
      - Bypass leakage bench at ff_hot. Startup bench at ss_cold with the
        chosen widths. reverse_charge Monte Carlo at ff_hot.
-     - Not written yet, comes with part 6.
+     - Not written yet. The startup bench comes with part 7 and the
+       reverse_charge Monte Carlo on the extracted netlist with part 9.
    * - 2
      - Mismatch flips the built-in offset
      - serious
@@ -92,7 +113,7 @@ not written yet names the part of the work order that brings it:
      - Width sweep of the conversion bench at all corners. Both fault
        patches at the chosen size.
      - Not written yet. The sweep comes with part 6 and the fault patches
-       with part 7.
+       with part 9.
    * - 4
      - PCE reading swamped by stored energy
      - serious
@@ -125,10 +146,13 @@ not written yet names the part of the work order that brings it:
      - IR = eta VT ln 8 / R rises 1.19 times with VT and 1.35 times with the
        low, hot xhigh_po resistor, so 1.3 uA at tt becomes about 2.09 uA at
        ff_hot.
-     - The current into VDD is budgeted at 1.15 uA at tt (bias 0.3 uA and
-       each comparator 0.4 uA), which is about 1.85 uA at ff_hot.
+     - The current into VDD is budgeted at 1.15 uA at tt (bias 0.3 uA, each
+       comparator 0.35 uA, and 0.15 uA for the keeper, the AWAKE detector
+       and the MB2 gate resistor together), which is about 1.85 uA at
+       ff_hot.
      - Quiescent bench at ff_hot.
-     - Not written yet, comes with part 5.
+     - Not written yet. The quiescent bench comes with part 5 and is run with
+       the whole start-up chain in part 7.
    * - 7
      - Bias and comparators cannot wake below about 1.2 V at ss_cold
      - serious
@@ -142,7 +166,7 @@ not written yet names the part of the work order that brings it:
      - Startup bench at ss_cold. Wake-up sweep of VDD for the bias at each
        corner.
      - Not written yet. The wake-up sweep comes with part 5 and the startup
-       bench with part 6.
+       bench with part 7.
    * - 8
      - CI time does not close on 2 cores
      - serious
@@ -178,8 +202,11 @@ not written yet names the part of the work order that brings it:
        4 um pfet line with nf = 2 to fail. The fault
        ``fingers_on_one_line`` in ``signoff/primitives.toml`` shows that
        these tests catch a netlist that groups the fingers.
-     - Partly in place. The 1200 um switch_array sweep point is not written
-       yet and comes with part 2.
+     - Partly in place. The sweep now holds each device type at 100 um
+       fingers, and ``tests/sim_point.test.tcl`` simulates the 100 um
+       nfet_03v3_nvt lines at tt, the last width its bins accept. The
+       1200 um switch_array sweep point is not written yet and comes with
+       part 2.
    * - 10
      - Guard ring check finds arrays by width
      - moderate
@@ -190,7 +217,7 @@ not written yet names the part of the work order that brings it:
        declares.
      - Check cases for no array found, one ring open, one ring missing and a
        ring of the wrong type.
-     - Not written yet, comes with part 7.
+     - Not written yet, comes with part 9.
    * - 11
      - Large switches are released by their own comparator
      - moderate
@@ -216,7 +243,7 @@ not written yet names the part of the work order that brings it:
      - Wake-up sweep of VDD at each corner. Startup bench at every corner.
        cold_start_loaded measured.
      - Not written yet. The wake-up sweeps come with parts 4 and 5, and the
-       startup bench and cold_start_loaded with part 6.
+       startup bench and cold_start_loaded with part 7.
    * - 13
      - Body bias alone cannot turn MB2 off
      - serious
@@ -224,11 +251,12 @@ not written yet names the part of the work order that brings it:
        870, 17 and 12.4 pC per um a cycle with VNEG at 0, -1.4 and -1.5 V.
        Only 11 to 15 um then fit the bypass share of 0.19 nC, while 8 um
        never starts at ss_cold.
-     - The gate of MB2 is switched from VS to VNEG once D2 runs, and the gate
-       of MB1 is at VNEG. The study starts from about 16 um of MB2.
+     - The gate of MB2 is switched from VS to VNEG in run mode, and the gate
+       of MB1 is at VNEG. Finding 17 replaced the first trigger, "once D2
+       runs", by the AWAKE level. The study starts from about 16 um of MB2.
      - Bypass leakage bench at ff_hot with the real pump. Startup bench at
        ss_cold at the chosen width.
-     - Not written yet, comes with part 6.
+     - Not written yet, comes with part 7.
    * - 14
      - COMP2 cannot wake at 1.0 V at ss_cold
      - serious
@@ -241,7 +269,7 @@ not written yet names the part of the work order that brings it:
        together with finding 13.
      - VDD sweep of COMP2 alone at ss_cold. Startup bench.
      - Not written yet. The COMP2 sweep comes with part 4 and the startup
-       bench with part 6.
+       bench with part 7.
    * - 15
      - A pump driven by one comparator starves MB2 during the start
      - serious
@@ -249,10 +277,12 @@ not written yet names the part of the work order that brings it:
        At ss_cold VOUT then stalls at 1.078 V instead of reaching 1.2 V at
        19.1 ms. A pump driven from COMP2 alone cuts MB1 off whether COMP1
        runs or not.
-     - The two phases of the pump come from both comparator outputs, so VNEG
-       falls only once both comparators switch.
+     - VNEG falls only once both comparators switch. The first fix drove the
+       pump's two phases from both comparator outputs. After finding 18 the
+       pump is a keeper on VDD that runs while AWAKE is asserted, and the
+       AWAKE threshold lies above the wake-up supply of both comparators.
      - Startup bench at ss_cold with the real pump and VNEG traced.
-     - Not written yet, comes with part 6.
+     - Not written yet, comes with part 7.
    * - 16
      - The unloaded cold start assumes a switch that no block contains
      - moderate
@@ -266,5 +296,154 @@ not written yet names the part of the work order that brings it:
        the assumption.
      - Monitor benches with the load switch. The cold_start_loaded stretch
        row.
-     - Not written yet. The monitor benches come with part 9 and
-       cold_start_loaded with part 6.
+     - Not written yet. The monitor benches come with part 11 and
+       cold_start_loaded with part 7.
+   * - 17
+     - A brown-out locks the rectifier up
+     - serious
+     - The gate of MB2 moved to VNEG once D2 ran, and nothing moved it back.
+       At ss_cold the patch rests, VOUT decays to 0.7 V and VNEG returns to
+       0 V. With its gate at 0 V MB2 is off, so when the source returns at
+       Vp = 0.8 V only the junction of MS2 lifts VOUT, to about 0.85 V, which
+       is below the wake-up supply of the comparators. The startup bench
+       starts every node at 0 V and passes.
+     - The block has two modes, set by the present level of VDD through the
+       AWAKE detector. Nothing is latched, so a brown-out returns the block
+       to start mode exactly as from rest.
+     - Restart bench from VOUT of 0.3, 0.7 and 1.1 V reached by decay. Own
+       row t_restart_ms of at most 20 ms at every corner.
+     - Not written yet. The modes come with part 7 and the restart bench
+       with part 8. ``studies/native_leakage.tcl`` shows the locked state at
+       ss_cold. A 16 um MB2 with gate and body at 0 V passes 1.2e-8 uA from
+       VS at 1.6 V to VOUT at 0.7 V, and 1.04 mA with its gate at VS.
+   * - 18
+     - The natives drain the storage capacitor when the source weakens or
+       stops
+     - serious
+     - With both comparators idle the pump stopped and VNEG returned to 0 V.
+       A diode-connected MB2 of 16 um over an MB1 of 16 um then draws current
+       from VOUT at 2.0 V far above the 2 uA of control budget. A PMOS in
+       series with MB2 stops the passive start (VOUT reaches 0.28 V after
+       20 ms at ss_cold), and a series native with its gate at ground still
+       leaks 9.1 uA at ff_hot.
+     - VNEG comes from a keeper that runs from VDD whenever AWAKE is
+       asserted, independent of the source, and the gate of MB2 is pulled to
+       VNEG in run mode.
+     - Standby bench with the source stopped and at Vp = 0.5 V. Own row
+       standby_ua of at most 2 uA at every corner.
+     - Not written yet. The keeper comes with part 7 and the standby bench
+       with part 8. ``studies/native_leakage.tcl`` gives the drain of the
+       16 um pair as 5.06 uA at tt, 0.302 uA at ss_cold and 21.2 uA at
+       ff_hot, with VS settling at 0.24 to 0.33 V, and 53.5 uA at ff_hot
+       with VS held at ground.
+   * - 19
+     - The well of MS2 is forward biased during the cold start
+     - serious
+     - COMP2 is dead below about 1 V, and its output held the bulk switches
+       at VOUT. With VOUT near 0 V and VS rising to 1.6 V, C1 drives more
+       current than a 16 um MB2 carries, so the p+ drain of MS2 forward
+       biases its n-well. ngspice counts that current as output charge,
+       while on silicon the vertical PNP sends it to the substrate and can
+       latch up.
+     - Cross-coupled bulk switches with their gates at VS and VOUT work
+       without COMP2. The natives are wide in start mode, and the n+ ring of
+       the MS2 array sits inside a p+ ring to GND.
+     - Charge through the junction on the schematic at every corner, at
+       most 1 % of the charge into VOUT.
+     - Not written yet. The bulk switches come with part 6, the junction
+       study with part 8 and the rings with part 9.
+   * - 20
+     - VNEG takes the 3.3 V natives past their rating
+     - serious
+     - With gate and body at a VNEG of about -1.5 V and VS or VOUT near 1.9
+       to 2.0 V, as in the unloaded case at Vp = 1.0 V, a native sees 3.4 to
+       3.6 V in every cycle. signoff does not check the voltage across a
+       device.
+     - A clamp holds VNEG at about -0.8 to -1.0 V, which still turns the
+       natives off.
+     - native_stress_v in the conversion, startup and restart benches, the
+       unloaded run included. Own row of at most 3.3 V at every corner.
+     - Not written yet. The clamp comes with part 7, the figure in the
+       conversion and startup benches with part 7 and in the restart bench
+       with part 8. ``studies/native_leakage.tcl`` gives 0.014 to 0.019 pA
+       for a 100 um native with gate and body at -0.8 V and 2 V across it,
+       at every corner.
+   * - 21
+     - The load switch can conduct while GOOD is low
+     - serious
+     - The cold_start row assumes the load disconnected, but no row showed
+       the switch off during the start. A PMOS switch whose gate driver
+       waits for the monitor's bias leaves its gate near 0 V, so at
+       VOUT = 1.1 V the 50 kOhm load takes about 20 uA.
+     - The switch gate follows VOUT whenever GOOD is low, through a pull-up
+       that needs no bias.
+     - Own monitor row on the LOAD current into 50 kOhm while VOUT ramps to
+       the rising threshold, at most 1 uA. A cold start of the rectifier and
+       the monitor joined.
+     - Not written yet, comes with part 11.
+   * - 22
+     - Native loads break the current budget and the delay
+     - serious
+     - The smallest native that the models allow (0.42 by 0.9 um) at
+       Vgs = 0 and Vds = 2 V draws more than the 0.15 uA share at tt and
+       takes the total to about 2.9 uA at ff_hot. At ss_cold such a load
+       needs about 10 us to move 20 fF by 1 V.
+     - A load that sets a stage's current is a res_xhigh_po resistor.
+       Natives serve only as switches and cascodes with a defined Vgs, and
+       each share of the budget follows its own corner behaviour.
+     - Quiescent bench at ff_hot with the whole start-up chain. Delay at
+       ss_cold in the comparator study.
+     - Not written yet. The delay comes with part 4 and the quiescent bench
+       with the start-up chain with part 7. ``studies/native_leakage.tcl``
+       gives 0.209 uA at tt, 2.0 nA at ss_cold and 1.33 uA at ff_hot for
+       that device.
+   * - 23
+     - A restart run cannot fit the CI time
+     - serious
+     - With the source stopped VOUT falls only through the control current,
+       about 1 V/s per uA on 1 uF. Reaching 0.3 V takes 0.35 to 1.6 s of
+       simulated time with the keeper running, 200 to 800 s of CPU a run.
+     - A 100 uA sink on VOUT, in the bench only, during the decay. It is
+       released when the level is reached and the source returns at once,
+       so a run is about 40 ms of simulated time.
+     - Run count and time of each restart run in the closing note.
+     - Not written yet, comes with part 8.
+   * - 24
+     - VNEG floats in start mode and the cold start fails at ss_cold
+     - serious
+     - Held only by a 2 GOhm bleeder and 0.6 pF of well capacitance, VNEG
+       swings from -77 to +84 mV through the channel of MB1, and VOUT reaches
+       1.028 V after 20 ms at ss_cold, never the 1.05 V of COMP2. With VNEG
+       grounded it reaches 1.2 V at 13.3 ms.
+     - At least 20 pF of cap_mim_m3_1 on VNEG. The startup bench prints the
+       largest VNEG excursion in start mode.
+     - Own row of at most 20 mV of VNEG excursion in start mode at every
+       corner. Startup bench at ss_cold with the real keeper and bleeder.
+     - Not written yet, comes with part 7.
+   * - 25
+     - At Vp = 0.5 V the block never leaves start mode
+     - moderate
+     - With the natives on, VOUT settles at 0.59 V at tt and 0.54 V at ff_hot
+       into 50 kOhm, and reaches 0.63, 0.60 and 0.55 V unloaded after 20 ms,
+       below every wake-up supply and the AWAKE threshold.
+     - vce_0v5, pce_0v5 and cold_start_0v5 are stretch rows and expected
+       misses, listed with this analysis. The study may try to assert AWAKE
+       once both comparators have switched for several cycles.
+     - Conversion and startup benches at Vp = 0.5 V.
+     - Not written yet. The conversion bench comes with part 6 and the
+       startup bench with part 7. The three rows stand in
+       ``signoff/pending``.
+   * - 26
+     - A p+ ring to GND around the bypass arrays shorts VNEG
+     - moderate
+     - The layout rule put a p+ ring to GND around every NMOS array. Inside
+       the isolated p-well that ring ties VNEG to GND, and a 50 um MB2 then
+       leaks about 42 uA at ff_hot with the source stopped. Outside it, the
+       guard ring check knew no ring at VNEG or VDD.
+     - An isolated-well ring type: a p+ tap ring to VNEG inside, the n+
+       ring of the deep n-well to VDD, and a p+ ring to GND outside.
+       ``arotile::switch_array`` and the guard ring check know it.
+     - Guard ring check case with the inner ring missing. Standby bench on
+       the extracted netlist.
+     - Not written yet. The ring type comes with part 2, and the check case
+       and the standby bench on the extracted netlist with part 9.
