@@ -60,29 +60,18 @@ harness::case pfet_switch_230um {
     harness::near $hand_pfet_kohm_um [dict get $figures ron_w_kohm_um] [expr {0.30 * $hand_pfet_kohm_um}]
 }
 
-# edges of the sweep: widest finger, longest gate, most fingers. A gate 40
+# edges of the sweep: widest finger, most fingers, longest gate. A gate 40
 # times longer than 0.5 um is taken as 40 times the resistance.
-harness::case nfet_edge_w100 {
-    set figures [simulate build/spice/n5v_w100_l050_nf2_ring.spice n5v_edge_w100]
-    harness::near $hand_nfet_kohm_um [dict get $figures ron_w_kohm_um] [expr {0.25 * $hand_nfet_kohm_um}]
-}
-harness::case pfet_edge_w100 {
-    set figures [simulate build/spice/p5v_w100_l050_nf2_ring.spice p5v_edge_w100]
-    harness::near $hand_pfet_kohm_um [dict get $figures ron_w_kohm_um] [expr {0.30 * $hand_pfet_kohm_um}]
-}
-harness::case nfet_edge_nf400 {
-    set figures [simulate build/spice/n5v_w26p84_nf400_ring.spice n5v_edge_nf400]
-    harness::near $hand_nfet_kohm_um [dict get $figures ron_w_kohm_um] [expr {0.25 * $hand_nfet_kohm_um}]
-}
-harness::case nfet_edge_l20 {
-    set figures [simulate build/spice/n5v_w042_l20_nf2.spice n5v_edge_l20]
-    set hand [expr {40 * $hand_nfet_kohm_um}]
-    harness::near $hand [dict get $figures ron_w_kohm_um] [expr {0.30 * $hand}]
-}
-harness::case pfet_edge_l20 {
-    set figures [simulate build/spice/p5v_w042_l20_nf2.spice p5v_edge_l20]
-    set hand [expr {40 * $hand_pfet_kohm_um}]
-    harness::near $hand [dict get $figures ron_w_kohm_um] [expr {0.30 * $hand}]
+foreach {case cell hand tolerance} [list \
+    nfet_edge_w100  n5v_w100_l050_nf2_ring $hand_nfet_kohm_um                 0.25 \
+    pfet_edge_w100  p5v_w100_l050_nf2_ring $hand_pfet_kohm_um                 0.30 \
+    nfet_edge_nf400 n5v_w26p84_nf400_ring  $hand_nfet_kohm_um                 0.25 \
+    nfet_edge_l20   n5v_w042_l20_nf2       [expr {40 * $hand_nfet_kohm_um}] 0.30 \
+    pfet_edge_l20   p5v_w042_l20_nf2       [expr {40 * $hand_pfet_kohm_um}] 0.30] {
+    harness::case $case {
+        set figures [simulate build/spice/$cell.spice $case]
+        harness::near $hand [dict get $figures ron_w_kohm_um] [expr {$tolerance * $hand}]
+    }
 }
 foreach {case cell} {native_edge_w100 nvt_w100_l050_nf2_ring native_edge_l0905 nvt_w042_l0905_nf2} {
     harness::case $case {
