@@ -52,7 +52,7 @@ The sweep in `primitives/sweep.tcl` names every instance that is signed off, and
 | most fingers on a tap row | `*_w042_l050_nf400` | 400 fingers of 0.42 um |
 | rings around the largest devices | `ring_n_around_n5v_nf400`, `ring_p_around_p5v_w100` | an n ring and a p ring |
 
-Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates the 100 um, 400-finger and longest-gate cells at tt, so each model bin at the edge is known to exist.
+Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates at tt the 100 um and longest-gate cells of each device type and the 400-finger NMOS in its ring, so a model bin is known to exist at each of these edges.
 
 ## Commands
 
