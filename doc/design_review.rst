@@ -204,7 +204,8 @@ Every row that a finding adds to the project's own configuration stands in
        these tests catch a netlist that groups the fingers.
      - Partly in place. The sweep now holds each device type at 100 um
        fingers, and ``tests/sim_point.test.tcl`` simulates the 100 um
-       nfet_03v3_nvt lines at tt, the last width its bins accept. The
+       nfet_03v3_nvt lines at tt, the widest finger that the generator
+       draws, just under the 101 um where the native's bins end. The
        1200 um switch_array sweep point is not written yet and comes with
        part 2.
    * - 10

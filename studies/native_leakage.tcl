@@ -20,9 +20,11 @@ namespace eval study {
 # instance nodes are drain, gate, source and body, sizes in um
 proc study::deck {corner library} {
     variable corners
+    variable figures
     set process [dict get $corners $corner process]
     set temp [dict get $corners $corner temp]
-    return [string map [list @LIB@ $library @PROCESS@ $process @TEMP@ $temp @CORNER@ $corner] {* nfet_03v3_nvt operating points, @CORNER@
+    return [string map [list @LIB@ $library @PROCESS@ $process @TEMP@ $temp @CORNER@ $corner \
+        @FIGURES@ [join $figures]] {* nfet_03v3_nvt operating points, @CORNER@
 .lib @LIB@ @PROCESS@
 .temp @TEMP@
 .options reltol=1e-5 abstol=1e-18 gmin=1e-15
@@ -75,7 +77,7 @@ let mb2_w16_locked_ua = -i(vdlock) * 1e6
 let mb2_w16_start_ua = -i(vdstart) * 1e6
 let run_w100_vneg0v8_pa = -i(vdrun8) * 1e12
 let run_w100_vneg1v0_pa = -i(vdrun10) * 1e12
-print w10_vds1_ua_per_um smallest_vds2_na mb2_w16_vgs0_ua mb2_w16_standby_ua vs_standby_v mb2_w16_locked_ua mb2_w16_start_ua run_w100_vneg0v8_pa run_w100_vneg1v0_pa
+print @FIGURES@
 .endc
 .end
 }]
@@ -84,13 +86,11 @@ print w10_vds1_ua_per_um smallest_vds2_na mb2_w16_vgs0_ua mb2_w16_standby_ua vs_
 # figures from an ngspice log; any error, a missing or a garbled figure fails
 proc study::read_log {text} {
     variable figures
+    set values [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {error|fatal|could not|aborted|no simulations run|singular|failed} $line]} {
             error "ngspice reported '[string trim $line]'"
         }
-    }
-    set values [dict create]
-    foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $figures} {
             if {[dict exists $values $name]} {
                 error "$name is printed twice"
@@ -157,7 +157,11 @@ if {[info script] eq $argv0} {
         puts stderr "native_leakage: $message"
         exit 1
     }
-    puts [format "%-28s %s" figure [join [dict keys $table] "  "]]
+    set header [format "%-28s" figure]
+    foreach corner [dict keys $table] {
+        append header [format " %10s" $corner]
+    }
+    puts $header
     foreach name $study::figures {
         set row [format "%-28s" $name]
         foreach {corner values} $table {

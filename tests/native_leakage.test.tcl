@@ -41,6 +41,27 @@ harness::case empty_log {
 harness::case unknown_corner {
     harness::refused {unknown corner nocorner} {study::run nocorner}
 }
+harness::case no_pdk_root {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    set code [catch {harness::refused {PDK_ROOT is not set} {study::run tt}} message]
+    set env(PDK_ROOT) $saved
+    if {$code} {
+        error $message
+    }
+}
+harness::case no_ngspice {
+    set saved $env(PATH)
+    set env(PATH) [file join build study empty]
+    # auto_execok caches what it found, in either direction
+    auto_reset
+    set code [catch {harness::refused {ngspice is not on PATH} {study::run tt}} message]
+    set env(PATH) $saved
+    auto_reset
+    if {$code} {
+        error $message
+    }
+}
 
 # the native row of the device table, 0.64 uA/um at tt, from a second
 # simulation; a factor of 2 or a wrong sign falls outside
