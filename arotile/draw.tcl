@@ -4,13 +4,30 @@
 namespace eval arotile::draw {
     variable extent {}
     variable pins {}
+    variable origin {0 0}
 }
 
 proc arotile::draw::reset {} {
     variable extent
     variable pins
+    variable origin
     set extent {}
     set pins {}
+    set origin {0 0}
+}
+
+# later shapes are drawn relative to x y
+proc arotile::draw::set_origin {x y} {
+    variable origin
+    set origin [list $x $y]
+}
+
+# a box of the current frame in the cell's coordinates
+proc arotile::draw::placed {box} {
+    variable origin
+    lassign $origin dx dy
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 proc arotile::draw::grow_extent {x1 y1 x2 y2} {
@@ -47,6 +64,7 @@ proc arotile::draw::check_scale {} {
 }
 
 proc arotile::draw::rect {layer x1 y1 x2 y2} {
+    lassign [placed [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
     box_to $x1 $y1 $x2 $y2
     paint $layer
     grow_extent $x1 $y1 $x2 $y2
@@ -54,6 +72,7 @@ proc arotile::draw::rect {layer x1 y1 x2 y2} {
 
 proc arotile::draw::pin {name layer index x1 y1 x2 y2} {
     variable pins
+    lassign [placed [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
     lappend pins [list $name $layer $index $x1 $y1 $x2 $y2]
     box_to $x1 $y1 $x2 $y2
     label $name c $layer

@@ -188,3 +188,47 @@ proc arotile::guard_ring {cell args} {
         $name $body_kind
     return $cell
 }
+
+proc arotile::grown {box margin} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                 [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+# n-well ring on the edge of a deep n-well, its n+ tap ring, and a p+ ring
+# in the substrate outside; box is the outer edge of the isolated p-well's
+# own tap ring. Returns the label boxes nw and gr and the outer edge.
+proc arotile::isolation_draw {box} {
+    set hole [arotile::grown $box [arotile::ptap_gap]]
+    set tap_inner [arotile::grown $hole [arotile::rule nwell_mv_ntap]]
+    set deep [arotile::grown $hole [expr {[arotile::rule dnwell_hole] + 70}]]
+    set tap_outer [arotile::grown $tap_inner [arotile::ring_width]]
+    set outer_by_tap [expr {[lindex $hole 0] - [lindex $tap_outer 0] + [arotile::rule nwell_mv_ntap]}]
+    set outer_by_deep [expr {[lindex $hole 0] - [lindex $deep 0] + [arotile::rule nwell_dnwell]}]
+    set well [arotile::grown $hole [expr {max($outer_by_tap, $outer_by_deep)}]]
+
+    arotile::draw::rect dnwell {*}$deep
+    lassign $well wx1 wy1 wx2 wy2
+    lassign $hole hx1 hy1 hx2 hy2
+    arotile::draw::rect nwell $wx1 $wy1 $wx2 $hy1
+    arotile::draw::rect nwell $wx1 $hy2 $wx2 $wy2
+    arotile::draw::rect nwell $wx1 $hy1 $hx1 $hy2
+    arotile::draw::rect nwell $hx2 $hy1 $wx2 $hy2
+    set n_ring [arotile::ring_draw mvnsd {*}$tap_inner]
+
+    set p_ring [arotile::ring_draw mvpsd {*}[arotile::grown $well [arotile::ptap_gap]]]
+    return [dict create nw [arotile::ring_label_box $n_ring] gr [arotile::ring_label_box $p_ring] \
+        outer [arotile::ring_outer $p_ring]]
+}
+
+# p+ tap to the edge of an n-well that holds an n+ tap at its least enclosure
+proc arotile::ptap_gap {} {
+    return [expr {max([arotile::rule ptap_nwell],
+                      [arotile::rule nwell_diff_ptap] - [arotile::rule nwell_mv_ntap])}]
+}
+
+proc arotile::check_isolated {generator type isolated} {
+    if {$isolated && [dict get $arotile::mos_kinds::layers $type well] ne "p"} {
+        arotile::refuse $generator "-isolated 1 is for NMOS types only, not $type"
+    }
+}

@@ -19,19 +19,20 @@ proc arotile::mos_spec {} {
         -w     length  1              {} \
         -l     length  0.5            {} \
         -nf    integer 1              [list 1 $arotile::rules::fingers_max] \
-        -guard boolean 0              {}]
+        -guard boolean 0              {} \
+        -isolated boolean 0           {}]
 }
 
 # positions that the drawing and the checks share, in nm; the diffusion
 # spans x from 0 to span and y from 0 to the finger width
-proc arotile::mos_frame {width length fingers} {
+proc arotile::mos_frame {width length fingers {bus 500}} {
     set contact [arotile::rule licon]
     set column [expr {2 * [arotile::rule licon_gate] + $contact}]
     set span [expr {$fingers * $length + ($fingers + 1) * $column}]
     set bar_bottom [expr {$width + 250}]
     set bar_top [expr {$bar_bottom + $contact + 2 * [arotile::rule poly_licon_end]}]
     set bus_top -280
-    set bus_bottom [expr {$bus_top - 500}]
+    set bus_bottom [expr {$bus_top - $bus}]
     set tap_top [expr {$bus_bottom - 300}]
     set clearance 400
     return [dict create column $column pitch [expr {$length + $column}] span $span \
@@ -42,8 +43,8 @@ proc arotile::mos_frame {width length fingers} {
 }
 
 # farthest distance from any point of the diffusion to the body tap
-proc arotile::mos_tap_distance {width length fingers guard} {
-    set frame [arotile::mos_frame $width $length $fingers]
+proc arotile::mos_tap_distance {width length fingers guard {bus 500}} {
+    set frame [arotile::mos_frame $width $length $fingers $bus]
     if {!$guard} {
         return [expr {$width - [dict get $frame tap_top]}]
     }
@@ -53,6 +54,19 @@ proc arotile::mos_tap_distance {width length fingers guard} {
     return [expr {min($x - $x1, $x2 - $x, $y - $y1, $y2 - $y)}]
 }
 
+proc arotile::check_device_size {generator type width length} {
+    set lmin [arotile::size [arotile::device $type lmin]]
+    set lmax [arotile::size [arotile::device $type lmax]]
+    if {$length < $lmin || $length > $lmax} {
+        arotile::refuse $generator "-l $length is out of range for $type (allowed $lmin to $lmax um)"
+    }
+    set wmin [arotile::size [arotile::device $type wmin]]
+    set wmax [arotile::size [expr {min([arotile::device $type wline], $arotile::rules::finger_wmax)}]]
+    if {$width < $wmin || $width > $wmax} {
+        arotile::refuse $generator "-w $width is out of range for $type (allowed $wmin to $wmax um)"
+    }
+}
+
 # checks every parameter and returns the options; draws nothing
 proc arotile::mos_check {cell arguments} {
     set generator arotile::mos
@@ -60,20 +74,15 @@ proc arotile::mos_check {cell arguments} {
     set options [arotile::parse_options $generator [arotile::mos_spec] $arguments]
     set type [dict get $options -type]
 
-    set lmin [arotile::size [arotile::device $type lmin]]
-    set lmax [arotile::size [arotile::device $type lmax]]
-    set length [dict get $options -l]
-    if {$length < $lmin || $length > $lmax} {
-        arotile::refuse $generator "-l $length is out of range for $type (allowed $lmin to $lmax um)"
-    }
-    set wmin [arotile::size [arotile::device $type wmin]]
-    set wmax [arotile::size [expr {min([arotile::device $type wline], $arotile::rules::finger_wmax)}]]
     set width [dict get $options -w]
-    if {$width < $wmin || $width > $wmax} {
-        arotile::refuse $generator "-w $width is out of range for $type (allowed $wmin to $wmax um)"
-    }
+    set length [dict get $options -l]
+    arotile::check_device_size $generator $type $width $length
 
     set guard [dict get $options -guard]
+    arotile::check_isolated $generator $type [dict get $options -isolated]
+    if {[dict get $options -isolated] && !$guard} {
+        arotile::refuse $generator "-isolated 1 needs -guard 1, because the isolated p-well is tied by its own tap ring"
+    }
     set distance [arotile::mos_tap_distance [arotile::nm $width] [arotile::nm $length] \
                       [dict get $options -nf] $guard]
     set allowed [arotile::rule tap_distance]
@@ -92,8 +101,9 @@ proc arotile::mos {cell args} {
     set fingers [dict get $options -nf]
     set kind [dict get $arotile::mos_kinds::layers $type]
 
+    set isolated [dict get $options -isolated]
     arotile::begin_cell $cell
-    arotile::mos_draw $kind $width $length $fingers [dict get $options -guard]
+    arotile::mos_draw $kind $width $length $fingers [dict get $options -guard] $isolated
 
     # One line per finger: ngspice picks the model bin by a line's whole
     # width but evaluates the model at the width of one finger, and the two
@@ -104,12 +114,53 @@ proc arotile::mos {cell args} {
         lappend lines [format "XM%d D G S B sky130_fd_pr__%s w=%s l=%s" \
             $finger $type [arotile::size $width] [arotile::size $length]]
     }
-    arotile::finish_cell $cell arotile::mos $options {D G S B} $lines B [dict get $kind well]
+    set ports [expr {$isolated ? {D G S B NW GR} : {D G S B}}]
+    arotile::finish_cell $cell arotile::mos $options $ports $lines B [dict get $kind well]
     return $cell
 }
 
-proc arotile::mos_draw {kind width length fingers guard} {
+proc arotile::mos_draw {kind width length fingers guard isolated} {
     set frame [arotile::mos_frame $width $length $fingers]
+    set device [arotile::mos_device_draw $kind $width $length $fingers]
+
+    # body
+    set tap [dict get $kind tap]
+    if {$guard} {
+        set ring [arotile::ring_draw $tap {*}[dict get $frame ring]]
+        set body [arotile::ring_label_box $ring]
+        set well_box [arotile::ring_outer $ring]
+    } else {
+        set body [arotile::tap_row_draw $tap 0 [dict get $frame tap_bottom] \
+                      [dict get $frame span] [dict get $frame tap_top]]
+        set well_box [list 0 [dict get $frame tap_bottom] [dict get $frame span] $width]
+    }
+    if {[dict get $kind well] eq "n"} {
+        arotile::nwell_around $well_box
+    }
+
+    arotile::draw::pin D metal2 1 {*}[dict get $device drain_bus]
+    arotile::draw::pin G metal1 2 {*}[dict get $device gate_m1]
+    arotile::draw::pin S metal1 3 {*}[dict get $device source_bus]
+    arotile::draw::pin B metal1 4 {*}$body
+    if {$isolated} {
+        set isolation [arotile::isolation_draw $well_box]
+        arotile::draw::pin NW metal1 5 {*}[dict get $isolation nw]
+        arotile::draw::pin GR metal1 6 {*}[dict get $isolation gr]
+    }
+}
+
+proc arotile::nwell_around {box} {
+    lassign $box x1 y1 x2 y2
+    set margin [arotile::rule nwell_mv_pdiff]
+    arotile::draw::rect nwell [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
+                 [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+# diffusion, gates and straps without the body; returns the metal boxes
+proc arotile::mos_device_draw {kind width length fingers {bus 500}} {
+    set frame [arotile::mos_frame $width $length $fingers $bus]
     dict with frame {}
     set contact [arotile::rule licon]
     set gate_space [arotile::rule licon_gate]
@@ -171,25 +222,6 @@ proc arotile::mos_draw {kind width length fingers guard} {
     set drain_bus [list [lindex $drains 0] $drain_y1 [lindex $drains end] $drain_y2]
     arotile::draw::rect metal2 {*}$drain_bus
 
-    # body
-    set tap [dict get $kind tap]
-    if {$guard} {
-        set ring [arotile::ring_draw $tap {*}$ring]
-        set body [arotile::ring_label_box $ring]
-        set well_box [arotile::ring_outer $ring]
-    } else {
-        set body [arotile::tap_row_draw $tap 0 $tap_bottom $span $tap_top]
-        set well_box [list 0 $tap_bottom $span $width]
-    }
-    if {[dict get $kind well] eq "n"} {
-        lassign $well_box x1 y1 x2 y2
-        set margin [arotile::rule nwell_mv_pdiff]
-        arotile::draw::rect nwell [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-            [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    }
-
-    arotile::draw::pin D metal2 1 {*}$drain_bus
-    arotile::draw::pin G metal1 2 {*}$gate_m1
-    arotile::draw::pin S metal1 3 {*}$source_bus
-    arotile::draw::pin B metal1 4 {*}$body
+    return [dict create source_bus $source_bus drain_bus $drain_bus gate_m1 $gate_m1 \
+        gate_bar [list $first $bar_bottom $last $bar_top]]
 }

@@ -16,6 +16,10 @@ namespace eval arotile::rules {
         nwell_mv_ntap    330   difftap.19  "n-well enclosure of thick-oxide n+ tap"
         ndiff_nwell      340   difftap.9   "n+ diffusion to n-well"
         nwell_width      840   nwell.1     "n-well width"
+        ptap_nwell       130   difftap.11  "p+ tap to n-well"
+        nwell_diff_ptap  760   difftap.20  "thick-oxide diffusion in n-well to p+ tap"
+        dnwell_hole      1030  nwell.6     "deep n-well enclosure of an n-well hole"
+        nwell_dnwell     400   nwell.5a    "n-well overlap of deep n-well, outside"
         licon            170   licon.1     "contact size"
         licon_space      170   licon.2     "contact spacing"
         diff_licon       40    licon.5a    "diffusion enclosure of contact"
@@ -59,6 +63,7 @@ namespace eval arotile::rules {
     # finger width of our own drawing, not of the models
     variable finger_wmax 100000
     variable fingers_max 400
+    variable columns_max 16
 }
 
 proc arotile::rule {name} {

@@ -264,6 +264,137 @@ harness::case "a ring round a box has one port" {
     }
 }
 
+# isolated p-well
+harness::case "mos refuses -isolated without its tap ring" {
+    refused bad_iso {-isolated 1 needs -guard 1} {arotile::mos bad_iso -isolated 1}
+}
+harness::case "mos refuses an isolated PMOS" {
+    refused bad_iso {-isolated 1 is for NMOS types only, not pfet_g5v0d10v5} {arotile::mos bad_iso -type pfet_g5v0d10v5 -guard 1 -isolated 1}
+}
+harness::case "mos refuses -isolated 2" {
+    refused bad_iso {-isolated '2' is not 0 or 1} {arotile::mos bad_iso -guard 1 -isolated 2}
+}
+harness::case "isolated mos has the well's ports and layers" {
+    arotile::mos t_iso -type nfet_03v3_nvt -w 2 -l 0.9 -nf 2 -guard 1 -isolated 1
+    set text [read_text [file join $output spice t_iso.spice]]
+    if {![string match "*.subckt t_iso D G S B NW GR
+*" $text]} {
+        error "ports are not D G S B NW GR"
+    }
+    set layout [read_text [file join $output mag t_iso.mag]]
+    foreach layer {dnwell nwell mvnsubdiff mvpsubdiff} {
+        if {![string match "*<< $layer >>*" $layout]} {
+            error "no $layer in the layout"
+        }
+    }
+}
+harness::case "a plain NMOS has no deep n-well" {
+    arotile::mos t_plain -w 2 -nf 2 -guard 1
+    if {[string match "*<< dnwell >>*" [read_text [file join $output mag t_plain.mag]]]} {
+        error "dnwell drawn"
+    }
+}
+
+# switch array ranges
+harness::case "switch array refuses a column line just over 1000 um" {
+    refused bad_sw {puts 1000.2 um on one column's netlist line \(allowed at most 1000 um for nfet_g5v0d10v5} {arotile::switch_array bad_sw -w 25.005 -nf 40}
+}
+harness::case "switch array accepts a column line of 1000 um" {
+    arotile::switch_array_check good_sw {-w 25 -nf 40}
+    arotile::switch_array_check good_sw {-w 100 -nf 10}
+}
+harness::case "native switch array refuses a column line just over 100 um" {
+    refused bad_sw {puts 100.01 um on one column's netlist line \(allowed at most 100 um for nfet_03v3_nvt} {arotile::switch_array bad_sw -type nfet_03v3_nvt -w 50.005 -nf 2}
+}
+harness::case "native switch array accepts a column line of 100 um" {
+    arotile::switch_array_check good_sw {-type nfet_03v3_nvt -w 100 -nf 1}
+}
+harness::case "switch array refuses diffusion just past 14.5 um from its taps" {
+    refused bad_sw {puts diffusion 14.502 um from the body taps \(allowed at most 14.5 um\)} {arotile::switch_array bad_sw -w 26.345 -nf 36}
+}
+harness::case "switch array accepts diffusion at 14.5 um from its taps" {
+    arotile::switch_array_check good_sw {-w 26.34 -nf 36}
+}
+harness::case "switch array refuses -columns 0 and 17" {
+    refused bad_sw {-columns 0 is out of range \(allowed 1 to 16\)} {arotile::switch_array bad_sw -columns 0}
+    refused bad_sw {-columns 17 is out of range \(allowed 1 to 16\)} {arotile::switch_array bad_sw -columns 17}
+}
+harness::case "switch array accepts -columns 1 and 16" {
+    arotile::switch_array_check good_sw {-columns 1}
+    arotile::switch_array_check good_sw {-columns 16}
+}
+harness::case "switch array refuses -columns 'two'" {
+    refused bad_sw {-columns 'two' is not an integer} {arotile::switch_array bad_sw -columns two}
+}
+harness::case "switch array refuses an isolated PMOS" {
+    refused bad_sw {for NMOS types only} {arotile::switch_array bad_sw -type pfet_g5v0d10v5 -isolated 1}
+}
+harness::case "switch array refuses a native gate over 0.908 um" {
+    refused bad_sw {-l 0.91 is out of range for nfet_03v3_nvt} {arotile::switch_array bad_sw -type nfet_03v3_nvt -l 0.91}
+}
+
+# what a switch array holds
+harness::case "switch array netlists one line per column" {
+    arotile::switch_array t_sw -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -columns 3
+    harness::equal [list \
+        {XC1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5} \
+        {XC2 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5} \
+        {XC3 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5}] [device_lines t_sw]
+}
+harness::case "switch array records its generator and parameters" {
+    set text [read_text [file join $output mag t_sw.mag]]
+    if {![string match "*string arotile_generator arotile::switch_array\n*" $text]} {
+        error "no generator property"
+    }
+    if {![string match "*string arotile_parameters -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 4 -columns 3 -isolated 0\n*" $text]} {
+        error "no parameter property"
+    }
+}
+foreach {type isolated ports} {
+    nfet_g5v0d10v5 0 {D G S B}
+    pfet_g5v0d10v5 0 {D G S B GR}
+    nfet_03v3_nvt  1 {D G S B NW GR}
+    nfet_g5v0d10v5 1 {D G S B NW GR}
+} {
+    harness::case "switch array of $type, isolated $isolated, has ports $ports in netlist and layout" {
+        arotile::switch_array t_ports -type $type -w 2 -nf 2 -columns 2 -isolated $isolated
+        harness::equal $ports [lindex [regexp -inline {\.subckt t_ports ([A-Z ]+)\n} [read_text [file join $output spice t_ports.spice]]] 1]
+        set found {}
+        foreach {all layer name} [regexp -all -inline {rlabel (metal\d) [-\d ]+ ([A-Z]+)\nport} [read_text [file join $output mag t_ports.mag]]] {
+            lappend found $name
+        }
+        harness::equal $ports $found
+    }
+}
+harness::case "switch array has a tap strip between every two columns" {
+    arotile::switch_array t_strips -type nfet_g5v0d10v5 -w 2 -nf 2 -columns 4
+    set layout [read_text [file join $output mag t_strips.mag]]
+    set taps [lindex [regexp -inline {<< mvpsubdiff >>\n((rect [-\d ]+\n)+)} $layout] 1]
+    set sides {}
+    foreach {all x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $taps] {
+        if {$x2 - $x1 == [arotile::ring_width] / 5 && $x1 ni $sides} {
+            lappend sides $x1
+        }
+    }
+    # two sides of the ring and three strips, in Magic's units of 5 nm
+    harness::equal 5 [llength $sides]
+}
+harness::case "every sweep cell's lines stay within its model bins" {
+    source [file join $root primitives sweep.tcl]
+    foreach {cell generator options} $sweep {
+        if {$generator eq "guard_ring"} {
+            continue
+        }
+        arotile::$generator t_sweep {*}$options
+        set type [dict get $options -type]
+        foreach line [device_lines t_sweep] {
+            if {![regexp {w=([0-9.]+)} $line all size] || $size * 1000 > [arotile::device $type wline]} {
+                error "$cell: line '$line' is wider than [arotile::device $type wline] nm"
+            }
+        }
+    }
+}
+
 # sweep and signoff list the same cells
 harness::case "sweep and primitives.toml name the same cells" {
     source [file join $root primitives sweep.tcl]

@@ -82,6 +82,12 @@ foreach {case cell} {native_edge_w100 nvt_w100_l050_nf2_ring native_edge_l0905 n
     }
 }
 
+# the 1200 um switch array sweep point, two lines of 600 um
+harness::case switch_1200um {
+    set figures [simulate build/spice/sw_n5v_w25_l050_nf24_c2.spice switch_1200um]
+    harness::near $hand_nfet_kohm_um [dict get $figures ron_w_kohm_um] [expr {0.25 * $hand_nfet_kohm_um}]
+}
+
 # width per line
 harness::case nfet_one_line_1200um {
     set message [harness::refused {valid modelname} {
