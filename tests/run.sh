@@ -29,6 +29,7 @@ run_suite tally sh tests/tally.test.sh
 run_suite library magic -dnull -noconsole -rcfile "$magicrc" tests/library.test.tcl
 run_suite delta_v tclsh tests/delta_v.test.tcl
 run_suite sim_point tclsh tests/sim_point.test.tcl
+run_suite switch_bench tclsh tests/switch_bench.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 
 echo "$passed passed, $failed failed"
