@@ -21,8 +21,8 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status column gives the state of main after the edge cells were added to
-the primitive sweep. A test that is not written yet names the part of the
+The status column gives the state of main after the switch arrays and the
+isolated p-well joined the library. A test that is not written yet names the part of the
 work order that brings it:
 
 1. Library core: ``arotile::mos``, ``arotile::guard_ring``, the ΔV script,
@@ -202,12 +202,16 @@ Every row that a finding adds to the project's own configuration stands in
        4 um pfet line with nf = 2 to fail. The fault
        ``fingers_on_one_line`` in ``signoff/primitives.toml`` shows that
        these tests catch a netlist that groups the fingers.
-     - Partly in place. The sweep now holds each device type at 100 um
-       fingers, and ``tests/sim_point.test.tcl`` simulates the 100 um
-       nfet_03v3_nvt lines at tt, the widest finger that the generator
-       draws, just under the 101 um where the native's bins end. The
-       1200 um switch_array sweep point is not written yet and comes with
-       part 2.
+     - In place. The sweep holds each device type at 100 um fingers, and
+       ``tests/sim_point.test.tcl`` simulates the 100 um nfet_03v3_nvt lines
+       at tt, the widest finger that the generator draws, just under the
+       101 um where the native's bins end. ``arotile::switch_array`` writes
+       one line per column and refuses a column of more than 1000 um (100 um
+       for nfet_03v3_nvt). Its 1200 um sweep point
+       ``sw_n5v_w25_l050_nf24_c2`` is two lines of 600 um, and the case
+       ``switch_1200um`` simulates it at tt (3.46 kOhm um against 3.6). The
+       fault ``array_on_one_line`` writes the array as one line, which that
+       case must catch.
    * - 10
      - Guard ring check finds arrays by width
      - moderate
@@ -446,5 +450,9 @@ Every row that a finding adds to the project's own configuration stands in
        ``arotile::switch_array`` and the guard ring check know it.
      - Guard ring check case with the inner ring missing. Standby bench on
        the extracted netlist.
-     - Not written yet. The ring type comes with part 2, and the check case
-       and the standby bench on the extracted netlist with part 9.
+     - Partly in place. ``arotile::switch_array -isolated 1`` and
+       ``arotile::mos -isolated 1`` draw the three rings, with B, NW and GR
+       as separate ports, and the isolated sweep cells pass DRC and LVS in
+       signoff. The fault ``no_deep_nwell`` leaves the deep n-well out, so
+       that B joins GR, and LVS must fail. The check case and the standby
+       bench on the extracted netlist come with part 9.
