@@ -201,7 +201,7 @@ proc arotile::grown {box margin} {
 proc arotile::isolation_draw {box} {
     set hole [arotile::grown $box [arotile::ptap_gap]]
     set tap_inner [arotile::grown $hole [arotile::rule nwell_mv_ntap]]
-    set deep [arotile::grown $hole [expr {[arotile::rule dnwell_hole] + 70}]]
+    set deep [arotile::grown $hole [arotile::rule dnwell_hole]]
     set tap_outer [arotile::grown $tap_inner [arotile::ring_width]]
     set outer_by_tap [expr {[lindex $hole 0] - [lindex $tap_outer 0] + [arotile::rule nwell_mv_ntap]}]
     set outer_by_deep [expr {[lindex $hole 0] - [lindex $deep 0] + [arotile::rule nwell_dnwell]}]

@@ -35,7 +35,7 @@ proc arotile::mos_frame {width length fingers {bus 500}} {
     set bus_bottom [expr {$bus_top - $bus}]
     set tap_top [expr {$bus_bottom - 300}]
     set clearance 400
-    return [dict create column $column pitch [expr {$length + $column}] span $span \
+    return [dict create column $column pitch [expr {$length + $column}] span $span clearance $clearance \
         bar_bottom $bar_bottom bar_top $bar_top bus_top $bus_top bus_bottom $bus_bottom \
         tap_top $tap_top tap_bottom [expr {$tap_top - [arotile::ring_width]}] \
         ring [list [expr {-$clearance}] [expr {$bus_bottom - $clearance}] \
@@ -150,12 +150,9 @@ proc arotile::mos_draw {kind width length fingers guard isolated} {
 }
 
 proc arotile::nwell_around {box} {
-    lassign $box x1 y1 x2 y2
-    set margin [arotile::rule nwell_mv_pdiff]
-    arotile::draw::rect nwell [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-                 [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    set well [arotile::grown $box [arotile::rule nwell_mv_pdiff]]
+    arotile::draw::rect nwell {*}$well
+    return $well
 }
 
 # diffusion, gates and straps without the body; returns the metal boxes

@@ -58,7 +58,7 @@ proc arotile::switch_array {cell args} {
     set bus [arotile::switch_bus]
     set frame [arotile::mos_frame $width $length $fingers $bus]
     set span [dict get $frame span]
-    set clearance 400
+    set clearance [dict get $frame clearance]
     set strip [arotile::ring_width]
     set pitch [expr {$span + 2 * $clearance + $strip}]
     lassign [dict get $frame ring] ring_x1 ring_y1 ring_x2 ring_y2
@@ -94,8 +94,9 @@ proc arotile::switch_array {cell args} {
         arotile::draw::rect metal2 $x1 $y1 $x2 $y2
     }
 
-    # body strips between columns and the ring around them
-    set along 200
+    # body strips between columns and the ring around them; the strips'
+    # contacts stop short of the ring's rows by more than the mcon spacing
+    set along [expr {[arotile::rule mcon_space] + 10}]
     set across [arotile::rule diff_licon_end]
     for {set column 1} {$column < $columns} {incr column} {
         set x2 [expr {$column * $pitch - $clearance}]

@@ -52,7 +52,7 @@ The transistor has vertical fingers over one diffusion strip with shared source 
 
 A switch array places its columns side by side, each drawn like a transistor with a 1 um source bus, and runs a vertical tap strip of the body between every two columns inside a closed ring of the body. The drains join on the metal 2 bus across the middle of the fingers, and the sources and gates on metal 2 bars along the bottom and the top of the columns. A PMOS array has its n+ ring in the n-well inside a p+ ring to the substrate (GR). The netlist has one line per column, a single device of the column's whole width with nf left at 1, so that no line exceeds the model bins and none falls into the nf hole. The narrow-width effect of thin fingers therefore appears only in the extracted netlist, which lists every finger.
 
-In an isolated p-well the NMOS body B is a p+ ring inside a deep n-well. Around it lie the n-well ring on the deep n-well's edge with its n+ tap ring (NW, to VDD in the rectifier) and a p+ ring in the substrate (GR, to GND). The n-well ring overlaps the deep n-well by 1.1 um inside and 0.4 um outside (nwell.6 and nwell.5a), and both p+ rings keep 0.43 um from it, so that the n+ tap at its least n-well enclosure of 0.33 um stays 0.76 um from either (difftap.20). A p+ ring to GND inside the well would tie the body to ground, so none is drawn there.
+In an isolated p-well the NMOS body B is a p+ ring inside a deep n-well. Around it lie the n-well ring on the deep n-well's edge with its n+ tap ring (NW, to VDD in the rectifier) and a p+ ring in the substrate (GR, to GND). The n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and both p+ rings keep 0.43 um from it, so that the n+ tap at its least n-well enclosure of 0.33 um stays 0.76 um from either (difftap.20). A p+ ring to GND inside the well would tie the body to ground, so none is drawn there.
 
 The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide (the library tests hold both sides of this edge) and a guard ring a device whose middle lies within 14.5 um of the ring. LU.2 allows 15 um, but Magic's full rules already flag a tap row at 14.88 um and pass it at 14.83 um (`studies/tap_distance.tcl`), so the generator keeps 0.5 um back and refuses a larger device.
 
