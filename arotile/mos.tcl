@@ -85,12 +85,16 @@ proc arotile::mos_check {cell arguments} {
     }
     set distance [arotile::mos_tap_distance [arotile::nm $width] [arotile::nm $length] \
                       [dict get $options -nf] $guard]
+    arotile::check_tap_distance $generator "-w $width -nf [dict get $options -nf] -guard $guard" \
+        $distance [expr {$guard ? "guard ring" : "tap row"}]
+    return $options
+}
+
+proc arotile::check_tap_distance {generator given distance body} {
     set allowed [arotile::rule tap_distance]
     if {$distance > $allowed} {
-        set body [expr {$guard ? "guard ring" : "tap row"}]
-        arotile::refuse $generator "-w $width -nf [dict get $options -nf] -guard $guard puts diffusion [arotile::size $distance] um from the $body (allowed at most [arotile::size $allowed] um)"
+        arotile::refuse $generator "$given puts diffusion [arotile::size $distance] um from the $body (allowed at most [arotile::size $allowed] um)"
     }
-    return $options
 }
 
 proc arotile::mos {cell args} {

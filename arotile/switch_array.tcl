@@ -38,10 +38,7 @@ proc arotile::switch_array_check {cell arguments} {
 
     set distance [arotile::mos_tap_distance $width [arotile::nm [dict get $options -l]] \
                       $fingers 1 [arotile::switch_bus]]
-    set allowed [arotile::rule tap_distance]
-    if {$distance > $allowed} {
-        arotile::refuse $generator "-w [dict get $options -w] -nf $fingers puts diffusion [arotile::size $distance] um from the body taps (allowed at most [arotile::size $allowed] um)"
-    }
+    arotile::check_tap_distance $generator "-w [dict get $options -w] -nf $fingers" $distance "body taps"
     return $options
 }
 
