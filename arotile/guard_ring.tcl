@@ -226,9 +226,3 @@ proc arotile::ptap_gap {} {
     return [expr {max([arotile::rule ptap_nwell],
                       [arotile::rule nwell_diff_ptap] - [arotile::rule nwell_mv_ntap])}]
 }
-
-proc arotile::check_isolated {generator type isolated} {
-    if {$isolated && [dict get $arotile::mos_kinds::layers $type well] ne "p"} {
-        arotile::refuse $generator "-isolated 1 is for NMOS types only, not $type"
-    }
-}

@@ -67,6 +67,12 @@ proc arotile::check_device_size {generator type width length} {
     }
 }
 
+proc arotile::check_isolated {generator type isolated} {
+    if {$isolated && [dict get $arotile::mos_kinds::layers $type well] ne "p"} {
+        arotile::refuse $generator "-isolated 1 is for NMOS types only, not $type"
+    }
+}
+
 # checks every parameter and returns the options; draws nothing
 proc arotile::mos_check {cell arguments} {
     set generator arotile::mos
