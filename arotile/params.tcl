@@ -20,7 +20,8 @@ proc arotile::check_cell_name {generator name} {
 }
 
 # spec: option kind default extra, where extra is {min max unit} for length,
-# {min max} for integer and the allowed values for choice. An empty default
+# {min max} for integer and the allowed values for choice. A text option
+# is checked by its generator. An empty default
 # means that the option is optional.
 proc arotile::parse_options {generator spec arguments} {
     set options [dict create]
@@ -62,8 +63,9 @@ proc arotile::parse_options {generator spec arguments} {
             }
             integer {
                 lassign $extra low high
-                if {![string is integer -strict $value]} {
-                    arotile::refuse $generator "$option '$value' is not an integer (allowed $low to $high)"
+                # string is integer takes 0x10 and " 10", and expr reads 010 as octal
+                if {![regexp {^(0|-?[1-9][0-9]*)$} $value]} {
+                    arotile::refuse $generator "$option '$value' is not a decimal integer (allowed $low to $high)"
                 }
                 if {$value < $low || $value > $high} {
                     arotile::refuse $generator "$option $value is out of range (allowed $low to $high)"
@@ -97,6 +99,8 @@ proc arotile::parse_options {generator spec arguments} {
                 if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,63}$} $value]} {
                     arotile::refuse $generator "$option '$value' is not a cell name"
                 }
+            }
+            text {
             }
             default {
                 error "arotile: option kind $kind of $option is not known"

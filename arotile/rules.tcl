@@ -10,6 +10,7 @@ namespace eval arotile::rules {
         poly_endcap      130   poly.8      "poly extension past the gate"
         diff_endcap      250   poly.7      "diffusion extension past the gate"
         mv_diff_width    290   difftap.14  "thick-oxide diffusion width"
+        mv_diff_space    300   difftap.15a "thick-oxide diffusion spacing"
         tap_width        150   difftap.1   "tap width"
         ndiff_ptap_space 370   difftap.15b "thick-oxide diffusion to opposite tap"
         nwell_mv_pdiff   330   difftap.17  "n-well enclosure of thick-oxide p+ diffusion"
@@ -45,7 +46,21 @@ namespace eval arotile::rules {
         m2_space         140   m2.2        "metal 2 spacing"
         m2_via           55    m2.4        "metal 2 enclosure of via 1"
         m2_via_end       85    m2.5        "metal 2 enclosure of via 1, one direction"
+        via2             200   via2.1a     "via 2 size"
+        m2_via2          40    via2.4      "metal 2 enclosure of via 2"
+        m2_via2_end      85    via2.4a     "metal 2 enclosure of via 2, one direction"
+        m3_via2          65    met3.4      "metal 3 enclosure of via 2"
+        m3_width         300   met3.1      "metal 3 width"
+        m3_space         300   met3.2      "metal 3 spacing"
+        mim_width        1000  capm.1      "MIM cap width"
+        mim_m3           140   capm.3      "metal 3 enclosure of the MIM cap"
+        mim_contact      80    capm.4      "MIM cap enclosure of its contact, less the 0.06 um via border"
+        mim_bottom_space 1200  capm.2b     "bottom plate to other metal 3"
         tap_distance     14500 LU.2        "diffusion to the nearest tap of its well"
+        xres_head        2160  licon.1c    "poly resistor contact head: the 2 um slot and its enclosure"
+        xres_space       480   poly.9      "poly resistor to poly or diffusion"
+        xres_lmin        500   sky130A.tcl "least l of a res_xhigh_po in the kit's Magic device generator"
+        xres_end         80    sky130A.tech "length that Magic adds at each end of an extracted resistor"
     }
 
     # LU.2 and LU.3 allow 15 um, but Magic's full rules already flag diffusion
@@ -64,6 +79,18 @@ namespace eval arotile::rules {
     variable finger_wmax 100000
     variable fingers_max 400
     variable columns_max 16
+
+    # res_xhigh_po widths that the kit characterises, with a fixed-width
+    # subcircuit each; the drawing's own bounds follow
+    variable xres_widths {350 690 1410 2850 5730}
+    variable xres_segment_max 100000
+    variable xres_segments_max 200
+
+    # capm.6 bounds the MIM cap's sides at 20:1. Neither the rules nor the
+    # model bound its size, so a side stops at the 30 um that the kit's Magic
+    # device generator allows (sky130A.tcl, cap_mim_m3_1 defaults).
+    variable mim_aspect_max 20
+    variable mim_side_max 30000
 }
 
 proc arotile::rule {name} {

@@ -81,3 +81,94 @@ lappend sweep {*}{
     sw_p5v_w2_l20_nf2_c2          switch_array {-type pfet_g5v0d10v5 -w 2 -l 20 -nf 2 -columns 2}
     sw_nvt_w2_l0905_nf2_c2_iso    switch_array {-type nfet_03v3_nvt -w 2 -l 0.905 -nf 2 -columns 2 -isolated 1}
 }
+
+# ratioed mirrors: smallest unit of each type, the reference 3:4 of the
+# matching bench in both placements, the comparators' 3:4 and the bias
+# core's 1:8 of either type, with and without a ring
+lappend sweep {*}{
+    mr_n5v_w042_l050_nf2_r1to1        mirror {-type nfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 2 -ratio 1:1}
+    mr_p5v_w042_l050_nf2_r1to1        mirror {-type pfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 2 -ratio 1:1}
+    mr_nvt_w042_l050_nf2_r1to1        mirror {-type nfet_03v3_nvt -w 0.42 -l 0.5 -nf 2 -ratio 1:1}
+    mr_n5v_w5_l5_nf2_r3to4_cc         mirror {-type nfet_g5v0d10v5 -w 5 -l 5 -nf 2 -ratio 3:4 -placement centroid}
+    mr_n5v_w5_l5_nf2_r3to4_id         mirror {-type nfet_g5v0d10v5 -w 5 -l 5 -nf 2 -ratio 3:4 -placement interdigitated}
+    mr_p5v_w5_l5_nf2_r4to3_cc_ring    mirror {-type pfet_g5v0d10v5 -w 5 -l 5 -nf 2 -ratio 4:3 -placement centroid -guard 1}
+    mr_n5v_w3_l3_nf2_r1to8_cc         mirror {-type nfet_g5v0d10v5 -w 3 -l 3 -nf 2 -ratio 1:8 -placement centroid}
+    mr_p5v_w3_l3_nf2_r1to8_cc_ring    mirror {-type pfet_g5v0d10v5 -w 3 -l 3 -nf 2 -ratio 1:8 -placement centroid -guard 1}
+    mr_nvt_w2_l090_nf2_r3to4_cc_ring  mirror {-type nfet_03v3_nvt -w 2 -l 0.9 -nf 2 -ratio 3:4 -placement centroid -guard 1}
+    mr_n5v_w2_l1_nf4_r2to2_cc_ring    mirror {-type nfet_g5v0d10v5 -w 2 -l 1 -nf 4 -ratio 2:2 -placement centroid -guard 1}
+}
+
+# mirror edges: widest finger on a tap row and in a ring of a long row,
+# the widest finger, a native branch at its 100 um line, the longest gates,
+# the most fingers, the most units and the ratio turned round
+lappend sweep {*}{
+    mr_n5v_w12p48_l050_nf2_r1to16         mirror {-type nfet_g5v0d10v5 -w 12.48 -l 0.5 -nf 2 -ratio 1:16}
+    mr_p5v_w25p26_l050_nf2_r1to16_ring    mirror {-type pfet_g5v0d10v5 -w 25.26 -l 0.5 -nf 2 -ratio 1:16 -guard 1}
+    mr_n5v_w100_l050_nf2_r1to1_ring       mirror {-type nfet_g5v0d10v5 -w 100 -l 0.5 -nf 2 -ratio 1:1 -guard 1}
+    mr_nvt_w12p48_l050_nf2_r1to4          mirror {-type nfet_03v3_nvt -w 12.48 -l 0.5 -nf 2 -ratio 1:4}
+    mr_n5v_w042_l20_nf2_r3to4_cc          mirror {-type nfet_g5v0d10v5 -w 0.42 -l 20 -nf 2 -ratio 3:4 -placement centroid}
+    mr_p5v_w042_l20_nf2_r3to4_cc          mirror {-type pfet_g5v0d10v5 -w 0.42 -l 20 -nf 2 -ratio 3:4 -placement centroid}
+    mr_nvt_w042_l0905_nf2_r3to4_cc        mirror {-type nfet_03v3_nvt -w 0.42 -l 0.905 -nf 2 -ratio 3:4 -placement centroid}
+    mr_n5v_w042_l050_nf200_r1to1          mirror {-type nfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 200 -ratio 1:1}
+    mr_p5v_w042_l050_nf12_r16to16_cc_ring mirror {-type pfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 12 -ratio 16:16 -placement centroid -guard 1}
+    mr_p5v_w042_l050_nf2_r16to1           mirror {-type pfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 2 -ratio 16:1}
+}
+
+# common-centroid pairs: smallest of each type, the reference NMOS pair of
+# the matching bench (eight times the paper's 8 um by 1 um inputs) and the
+# PMOS pair at fourteen times, in both patterns
+lappend sweep {*}{
+    cp_n5v_w042_l050_nf1_abba     cc_pair {-type nfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 1 -pattern abba}
+    cp_p5v_w042_l050_nf1_abba     cc_pair {-type pfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 1 -pattern abba}
+    cp_nvt_w042_l050_nf1_abba     cc_pair {-type nfet_03v3_nvt -w 0.42 -l 0.5 -nf 1 -pattern abba}
+    cp_n5v_w042_l050_nf1_quad     cc_pair {-type nfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 1 -pattern quad}
+    cp_n5v_w8_l2_nf2_abba         cc_pair {-type nfet_g5v0d10v5 -w 8 -l 2 -nf 2 -pattern abba}
+    cp_n5v_w8_l2_nf2_quad         cc_pair {-type nfet_g5v0d10v5 -w 8 -l 2 -nf 2 -pattern quad}
+    cp_p5v_w14_l2_nf2_abba        cc_pair {-type pfet_g5v0d10v5 -w 14 -l 2 -nf 2 -pattern abba}
+    cp_p5v_w14_l2_nf2_quad        cc_pair {-type pfet_g5v0d10v5 -w 14 -l 2 -nf 2 -pattern quad}
+    cp_nvt_w5_l090_nf2_abba       cc_pair {-type nfet_03v3_nvt -w 5 -l 0.9 -nf 2 -pattern abba}
+}
+
+# pair edges: the widest finger, the widest at twenty fingers in a row and
+# in a quad, the most fingers, the 1000 um and native 100 um lines, the
+# longest gates
+lappend sweep {*}{
+    cp_n5v_w100_l050_nf1_abba      cc_pair {-type nfet_g5v0d10v5 -w 100 -l 0.5 -nf 1 -pattern abba}
+    cp_p5v_w23p64_l050_nf20_abba   cc_pair {-type pfet_g5v0d10v5 -w 23.64 -l 0.5 -nf 20 -pattern abba}
+    cp_n5v_w11p3_l050_nf20_quad    cc_pair {-type nfet_g5v0d10v5 -w 11.3 -l 0.5 -nf 20 -pattern quad}
+    cp_n5v_w042_l050_nf100_abba    cc_pair {-type nfet_g5v0d10v5 -w 0.42 -l 0.5 -nf 100 -pattern abba}
+    cp_n5v_w5_l050_nf100_abba      cc_pair {-type nfet_g5v0d10v5 -w 5 -l 0.5 -nf 100 -pattern abba}
+    cp_nvt_w10_l050_nf5_quad       cc_pair {-type nfet_03v3_nvt -w 10 -l 0.5 -nf 5 -pattern quad}
+    cp_n5v_w042_l20_nf1_quad       cc_pair {-type nfet_g5v0d10v5 -w 0.42 -l 20 -nf 1 -pattern quad}
+    cp_p5v_w042_l20_nf1_abba       cc_pair {-type pfet_g5v0d10v5 -w 0.42 -l 20 -nf 1 -pattern abba}
+    cp_nvt_w042_l0905_nf1_abba     cc_pair {-type nfet_03v3_nvt -w 0.42 -l 0.905 -nf 1 -pattern abba}
+}
+
+# MIM capacitors: the smallest, the 0.2 pF comparator feedback capacitor,
+# the largest and the thinnest at the longest side that capm.6 allows
+lappend sweep {*}{
+    mim_w1_l1                 mimcap     {-w 1 -l 1}
+    mim_w9p85_l9p85           mimcap     {-w 9.85 -l 9.85}
+    mim_w30_l30               mimcap     {-w 30 -l 30}
+    mim_w1_l20                mimcap     {-w 1 -l 20}
+}
+
+# precision resistors: the smallest, the 0.5 MOhm comparator and bias
+# resistor, one of each middle width and 40 MOhm for a 50 nA load at 2 V
+lappend sweep {*}{
+    xres_w035_sq2             xres {-w 0.35 -squares 2}
+    xres_w069_sq230           xres {-w 0.69 -squares 230}
+    xres_w141_sq50            xres {-w 1.41 -squares 50}
+    xres_w285_sq10            xres {-w 2.85 -squares 10}
+    xres_w035_sq15494_s100    xres {-w 0.35 -squares 15494 -segment 100}
+}
+
+# resistor edges: the widest body folded and as one square, the most
+# segments, the longest segments and the most squares
+lappend sweep {*}{
+    xres_w573_sq20            xres {-w 5.73 -squares 20}
+    xres_w573_sq1             xres {-w 5.73 -squares 1}
+    xres_w035_sq571_s1        xres {-w 0.35 -squares 571 -segment 1}
+    xres_w035_sq2000_s100     xres {-w 0.35 -squares 2000 -segment 100}
+    xres_w035_sq57142_s100    xres {-w 0.35 -squares 57142 -segment 100}
+}

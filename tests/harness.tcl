@@ -41,6 +41,20 @@ proc harness::near {expected actual tolerance} {
     }
 }
 
+# a bench run, as a dict of status, log and figures, must stop without a
+# figure and say why
+proc harness::stopped {result pattern} {
+    if {[dict get $result status] == 0} {
+        error "ngspice exited with 0"
+    }
+    if {[dict size [dict get $result figures]] > 0} {
+        error "figures were printed: [dict get $result figures]"
+    }
+    if {![regexp -- $pattern [dict get $result log]]} {
+        error "the log does not say /$pattern/"
+    }
+}
+
 proc harness::finish {} {
     variable passed
     variable failed

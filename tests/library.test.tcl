@@ -1,54 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 source [file join $root tests harness.tcl]
-
-# Magic ends a failing script with status 0, so the whole suite is caught
-if {[catch {package require arotile} message]} {
-    puts "FAIL load arotile: $message"
-    puts "0 passed, 1 failed"
-    exit 1
-}
-
-set output [file join $root build test library]
-file delete -force $output
-file mkdir $output
-arotile::set_output $output
-
-proc written {cell} {
-    global output
-    return [expr {[file exists [file join $output mag $cell.mag]] ||
-                  [file exists [file join $output spice $cell.spice]]}]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc device_lines {cell} {
-    global output
-    set lines {}
-    foreach line [split [read_text [file join $output spice $cell.spice]] \n] {
-        if {[string match X* $line]} {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# a refused call writes nothing and leaves no cell in Magic
-proc refused {cell pattern script} {
-    set message [uplevel 1 [list harness::refused $pattern $script]]
-    if {[written $cell]} {
-        error "a refused call wrote files for $cell"
-    }
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
-        error "a refused call left cell $cell in Magic"
-    }
-    return $message
-}
+source [file join $root tests layout_cases.tcl]
+start_output library
 
 # gate length
 foreach {type low high} {nfet_g5v0d10v5 0.5 20 pfet_g5v0d10v5 0.5 20 nfet_03v3_nvt 0.5 0.908} {
@@ -98,7 +52,12 @@ harness::case "refuses -nf 401" {
     refused bad_nf {-nf 401 is out of range} {arotile::mos bad_nf -nf 401}
 }
 harness::case "refuses a fractional -nf" {
-    refused bad_nf {-nf '2.5' is not an integer} {arotile::mos bad_nf -nf 2.5}
+    refused bad_nf {-nf '2.5' is not a decimal integer} {arotile::mos bad_nf -nf 2.5}
+}
+foreach value {0x10 010 { 10} +10} {
+    harness::case "refuses -nf '$value', which Tcl would read as an integer" {
+        refused bad_nf {is not a decimal integer} {arotile::mos bad_nf -nf $value}
+    }
 }
 harness::case "refuses an unknown -type" {
     refused bad_type {-type 'nfet_01v8' is not one of nfet_g5v0d10v5} {arotile::mos bad_type -type nfet_01v8}
@@ -324,7 +283,7 @@ harness::case "switch array accepts -columns 1 and 16" {
     arotile::switch_array_check good_sw {-columns 16}
 }
 harness::case "switch array refuses -columns 'two'" {
-    refused bad_sw {-columns 'two' is not an integer} {arotile::switch_array bad_sw -columns two}
+    refused bad_sw {-columns 'two' is not a decimal integer} {arotile::switch_array bad_sw -columns two}
 }
 harness::case "switch array refuses an isolated PMOS" {
     refused bad_sw {for NMOS types only} {arotile::switch_array bad_sw -type pfet_g5v0d10v5 -isolated 1}
@@ -382,7 +341,7 @@ harness::case "switch array has a tap strip between every two columns" {
 harness::case "every sweep cell's lines stay within its model bins" {
     source [file join $root primitives sweep.tcl]
     foreach {cell generator options} $sweep {
-        if {$generator eq "guard_ring"} {
+        if {$generator ni {mos switch_array mirror cc_pair}} {
             continue
         }
         arotile::$generator t_sweep {*}$options

@@ -27,9 +27,13 @@ run_suite() {
 
 run_suite tally sh tests/tally.test.sh
 run_suite library magic -dnull -noconsole -rcfile "$magicrc" tests/library.test.tcl
+run_suite xres magic -dnull -noconsole -rcfile "$magicrc" tests/xres.test.tcl
+run_suite matched magic -dnull -noconsole -rcfile "$magicrc" tests/matched.test.tcl
+run_suite mimcap magic -dnull -noconsole -rcfile "$magicrc" tests/mimcap.test.tcl
 run_suite delta_v tclsh tests/delta_v.test.tcl
 run_suite sim_point tclsh tests/sim_point.test.tcl
 run_suite switch_bench tclsh tests/switch_bench.test.tcl
+run_suite matching_bench tclsh tests/matching_bench.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 
 echo "$passed passed, $failed failed"

@@ -84,19 +84,6 @@ proc figure {result name} {
     return [dict get $figures $name]
 }
 
-# the run must stop without a figure
-proc stopped {result pattern} {
-    if {[dict get $result status] == 0} {
-        error "ngspice exited with 0"
-    }
-    if {[dict size [dict get $result figures]] > 0} {
-        error "figures were printed: [dict get $result figures]"
-    }
-    if {![regexp -- $pattern [dict get $result log]]} {
-        error "the log does not say /$pattern/"
-    }
-}
-
 set header ".param vdd=2"
 
 # stand-in resistors
@@ -127,22 +114,22 @@ harness::case "the pmos drain sits 50 mV under vdd at any vdd" {
 
 # missing current or cells
 harness::case "an open nmos array stops the run" {
-    stopped [run_bench open_nmos $header [stand_in "" 45]] {no current through the nmos array}
+    harness::stopped [run_bench open_nmos $header [stand_in "" 45]] {no current through the nmos array}
 }
 harness::case "an open pmos array stops the run" {
-    stopped [run_bench open_pmos $header [stand_in 40 ""]] {no current through the pmos array}
+    harness::stopped [run_bench open_pmos $header [stand_in 40 ""]] {no current through the pmos array}
 }
 harness::case "an array of 49 kOhm still reads" {
     harness::near 49000 [figure [run_bench just_conducting $header [stand_in 49k 45]] ron_n_ohm] 0.5
 }
 harness::case "an array of 60 kOhm counts as open" {
-    stopped [run_bench high_nmos $header [stand_in 60k 45]] {no current through the nmos array}
+    harness::stopped [run_bench high_nmos $header [stand_in 60k 45]] {no current through the nmos array}
 }
 harness::case "a missing cell stops the run" {
-    stopped [run_bench missing_cell $header ".subckt $nmos D G S B\nR1 D S 40\n.ends\n"] {unknown subckt}
+    harness::stopped [run_bench missing_cell $header ".subckt $nmos D G S B\nR1 D S 40\n.ends\n"] {unknown subckt}
 }
 harness::case "a missing vdd stops the run" {
-    stopped [run_bench missing_vdd "" [stand_in 40 45]] {vdd}
+    harness::stopped [run_bench missing_vdd "" [stand_in 40 45]] {vdd}
 }
 
 # schematic netlists at tt against the hand figures
