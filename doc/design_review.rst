@@ -21,8 +21,9 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status column gives the state of main after the switch arrays and the
-isolated p-well joined the library. A test that is not written yet names the part of the
+The status column gives the state of main after the mirrors, the
+common-centroid pairs, the MIM capacitor and the precision resistor joined
+the library. A test that is not written yet names the part of the
 work order that brings it:
 
 1. Library core: ``arotile::mos``, ``arotile::guard_ring``, the ΔV script,
@@ -95,7 +96,14 @@ Every row that a finding adds to the project's own configuration stands in
        offsets from Equation 4 of the unbalanced-biased comparator paper
        (Section III.B), -10.5 mV and +8.5 mV at 27 C and about -8.1 mV and
        +6.6 mV at -40 C. Its tests hold the 27 C values to the paper's
-       numbers and check the -40 C values. The offset bench is not written
+       numbers and check the -40 C values. The reference NMOS pair of
+       ``arotile::cc_pair`` has 64 um2 of gate for each device, eight times
+       the paper's, and its Vgs spread at 100 nA after extraction is
+       1.33 mV over 40 samples in the ``matching`` bench (1.51 mV over 300
+       seeds on the schematic in ``studies/matching.tcl``). A pair of five
+       times the paper's gate area reads 1.92 mV over 300 seeds, too close
+       to 2.0 mV. The PMOS pair of the sweep has 112 um2, fourteen times
+       the paper's, and is not measured yet. The offset bench is not written
        yet and comes with part 4.
    * - 3
      - The quarter-width fault cannot fail PCE
@@ -152,7 +160,13 @@ Every row that a finding adds to the project's own configuration stands in
        ff_hot.
      - Quiescent bench at ff_hot.
      - Not written yet. The quiescent bench comes with part 5 and is run with
-       the whole start-up chain in part 7.
+       the whole start-up chain in part 7. ngspice applies no temperature
+       coefficient to the body of res_xhigh_po, whose value depends on its
+       own voltage, so the simulated resistor moves by less than 0.02 %
+       from -40 C to 85 C (``build/spice/xres_w069_sq230.spice`` at tt). A
+       bench at ff_hot therefore sees only the low resistor corner, about
+       1.18 times the current, not the 1.35 times of this finding, and part
+       5 must add the rest by hand.
    * - 7
      - Bias and comparators cannot wake below about 1.2 V at ss_cold
      - serious
@@ -179,8 +193,8 @@ Every row that a finding adds to the project's own configuration stands in
        budget. CI time is measured and reported at every landing and is not
        gated in seconds.
      - CI time with its run count in each closing note.
-     - In place as reporting. This landing runs no transient, so the budget
-       is not exercised yet.
+     - In place as reporting. No landing so far runs a transient, so the
+       budget is not exercised yet.
    * - 9
      - Netlist lines wider than about 1 mm have no model
      - moderate

@@ -1,0 +1,273 @@
+# Arotile reference manual
+
+The library is the Tcl package `arotile`, loaded in Magic with the kit's magicrc. Sizes are in um on the 5 nm grid. Every generator draws its cell from the kit's layers with the library's own code, and writes the netlist that the layout must match.
+
+```tcl
+lappend auto_path $root
+package require arotile
+arotile::mos n_sw -type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 16 -guard 1
+arotile::guard_ring n_sw_ring -type n -around n_sw
+arotile::switch_array ms1 -type nfet_g5v0d10v5 -w 6 -l 0.5 -nf 8 -columns 2
+arotile::mirror bias_3to4 -type nfet_g5v0d10v5 -w 3 -l 3 -ratio 3:4 -placement centroid
+arotile::cc_pair comp_in -type nfet_g5v0d10v5 -w 8 -l 2 -nf 2 -pattern abba
+arotile::mimcap c_fb -w 9.85 -l 9.85
+arotile::xres r_fb -w 0.69 -squares 230
+```
+
+## Transistor
+
+`arotile::mos CELL` draws a multi-finger transistor with ports D (metal 2), G, S and B (metal 1), and NW and GR (metal 1) when it sits in an isolated p-well.
+
+| Option | Values | Default |
+|---|---|---|
+| `-type` | nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt | nfet_g5v0d10v5 |
+| `-w` | finger width, 0.42 to 100 um | 1 |
+| `-l` | gate length, 0.5 to 20 um (nfet_03v3_nvt 0.5 to 0.908 um) | 0.5 |
+| `-nf` | fingers, 1 to 400 | 1 |
+| `-guard` | 0 for a tap row under the source bus, 1 for a closed guard ring | 0 |
+| `-isolated` | 1 puts an NMOS with its guard ring in an isolated p-well | 0 |
+
+The transistor has vertical fingers over one diffusion strip with shared source and drain columns. Sources drop to a metal 1 bus below the device, drains rise through via 1 to a metal 2 bus across the fingers, and the gates meet in a poly bar above with a metal 1 strap. A PMOS sits in its own n-well, which the body tap or the n+ ring contacts. The netlist has one device line per finger. Lines wider than the model bins (1000 um for the 5 V devices, 100 um for nfet_03v3_nvt) have no model, and a line of several fingers with nf can fall into a hole where ngspice picks the bin by the whole width and evaluates the model at one finger's width (a 4 um pfet_g5v0d10v5 line with nf = 2 at L = 0.5 um stops on a negative Pclm in the case `pfet_one_line_4um_nf2` of `tests/sim_point.test.tcl`).
+
+## Switch array
+
+`arotile::switch_array CELL` draws a wide switch as columns of fingers. Its ports are D, G and S (metal 2) and B (metal 1), with GR for a PMOS and NW and GR for an isolated p-well (metal 1).
+
+| Option | Values | Default |
+|---|---|---|
+| `-type` | nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt | nfet_g5v0d10v5 |
+| `-w` | finger width, 0.42 to 100 um | 5 |
+| `-l` | gate length, as for `arotile::mos` | 0.5 |
+| `-nf` | fingers in each column, 1 to 400, with at most 1000 um in a column (100 um for nfet_03v3_nvt) | 8 |
+| `-columns` | columns, 1 to 16 | 2 |
+| `-isolated` | 1 puts an NMOS array in an isolated p-well | 0 |
+
+A switch array places its columns side by side, each drawn like a transistor with a 1 um source bus, and runs a vertical tap strip of the body between every two columns inside a closed ring of the body. The drains join on the metal 2 bus across the middle of the fingers, and the sources and gates on metal 2 bars along the bottom and the top of the columns. A PMOS array has its n+ ring in the n-well inside a p+ ring to the substrate (GR). The netlist has one line per column, a single device of the column's whole width with nf left at 1, so that no line exceeds the model bins and none falls into the nf hole. The narrow-width effect of thin fingers therefore appears only in the extracted netlist, which lists every finger.
+
+## Guard ring
+
+`arotile::guard_ring CELL` draws a closed ring of thick-oxide taps with contacts, local interconnect and a metal 1 strap.
+
+| Option | Values | Default |
+|---|---|---|
+| `-type` | p (p+ tap in the substrate) or n (n+ tap in an n-well) | p |
+| `-box {x1 y1 x2 y2}` | the area inside the ring, in um | |
+| `-around CELL` | a cell drawn earlier in the same session, which is copied flat inside the ring | |
+
+Exactly one of `-box` and `-around` is given. A bare ring has the single port B, and its n-well fills the ring so that a PMOS placed inside shares it. Around a cell, the ring keeps that cell's ports. A p ring around an NMOS and an n ring around a PMOS join the cell's body B, and the other two pairings bring the ring out as GR. A bare ring holds no device, which signoff's LVS refuses, so the sweep proves the ring with `-around`.
+
+## Isolated p-well
+
+In an isolated p-well the NMOS body B is a p+ ring inside a deep n-well. Around it lie the n-well ring on the deep n-well's edge with its n+ tap ring (NW, to VDD in the rectifier) and a p+ ring in the substrate (GR, to GND). The n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and both p+ rings keep 0.43 um from it, so that the n+ tap at its least n-well enclosure of 0.33 um stays 0.76 um from either (difftap.20). A p+ ring to GND inside the well would tie the body to ground, so none is drawn there.
+
+## Ratioed mirror
+
+`arotile::mirror CELL` draws a current mirror of unit devices in one row on a shared diffusion. IN is the drain of the diode-connected reference branch and the common gate, OUT the drain of the output branch.
+
+| Port | Layer | Is |
+|---|---|---|
+| IN | metal 2 | reference drain and gate |
+| OUT | metal 2 | output drain |
+| S | metal 2 | common source |
+| B | metal 1 | body tap row or ring |
+
+| Option | Values | Default |
+|---|---|---|
+| `-type` | nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt | nfet_g5v0d10v5 |
+| `-w` | finger width, 0.42 to 100 um | 2 |
+| `-l` | gate length, as for `arotile::mos` | 1 |
+| `-nf` | fingers of one unit, even, with at most 400 fingers in the row | 2 |
+| `-ratio` | unit counts IN:OUT, each 1 to 16 (3:4, 1:8) | 1:1 |
+| `-placement` | interdigitated or centroid | interdigitated |
+| `-guard` | 0 for a tap row under the tracks, 1 for a closed guard ring | 0 |
+
+A unit holds `-nf` fingers around its own drain columns and shares its outer source columns with its neighbours, so the row is one diffusion from end to end. The interdigitated order spreads the units of the smaller branch evenly along the row. The centroid order is symmetric about the middle of the row, so that both branches have their centre there and a linear gradient along the row cancels. A symmetric order exists only where at most one of the two counts is odd, and the generator refuses the others with the doubled ratio as advice (1:1 is drawn as 2:2, which gives OUT IN IN OUT).
+
+| Ratio | Centroid order |
+|---|---|
+| 3:4 | OUT IN OUT IN OUT IN OUT |
+| 1:8 | OUT OUT OUT OUT IN OUT OUT OUT OUT |
+| 2:2 | OUT IN IN OUT |
+
+A dummy finger ends the row on each side. Its gate is tied to the outer source column beside it by local interconnect, so the dummy is shorted on every terminal and does not appear in the netlist (signoff's LVS drops shorted devices). Every contact column drops a metal 1 strap to a metal 2 track of its net under the row (S, IN and OUT, nearest first), and the gates of all units share one poly bar with a contact row, which rises to an IN track over the row. A metal 3 link left of the row joins the two IN tracks, which makes the reference diode-connected. A PMOS mirror sits in an n-well that the tap row or the n+ ring contacts.
+
+The netlist has one line per branch (XIN and XOUT), each a single device of the branch's whole width with nf left at 1, as for a switch array. A branch line may be at most 1000 um wide, and 100 um for nfet_03v3_nvt.
+
+## Common-centroid pair
+
+`arotile::cc_pair CELL` draws two matched devices A and B with every terminal apart, so that the same cell serves a differential pair (sources joined at the level above) and the common-gate inputs of a comparator (gates joined). A closed ring of the body always surrounds it.
+
+| Port | Layer | Is |
+|---|---|---|
+| DA, GA, SA | metal 2 | drain, gate and source of A |
+| DB, GB, SB | metal 2 | drain, gate and source of B |
+| B | metal 1 | body ring |
+
+| Option | Values | Default |
+|---|---|---|
+| `-type` | nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_03v3_nvt | nfet_g5v0d10v5 |
+| `-w` | finger width, 0.42 to 100 um | 2 |
+| `-l` | gate length, as for `arotile::mos` | 1 |
+| `-nf` | fingers of one unit, 1 to 100 | 2 |
+| `-pattern` | abba (A B B A in one row) or quad (A B over B A) | abba |
+
+Each device has two units, and each unit is an island of diffusion with its own source and drain columns. The abba row places the centres of A and B on one point along the row. The quad crosses the units over two rows, so the centres coincide in both directions and a gradient of any direction cancels. A dummy island of one finger ends every row on each side, 0.3 um from its neighbour as every island is (difftap.15a), with all its terminals on B, so it does not appear in the netlist. Under each row run metal 2 tracks for SA, SB, DA, DB and B, and over it tracks for GA and GB. The B tracks end on the ring, and in the quad, metal 3 links left of the rows join the tracks of the two rows. A PMOS pair sits in an n-well with an n+ ring.
+
+The netlist has two lines, XA and XB, each of the device's whole width (two units of `-nf` fingers) with nf left at 1. A device line may be at most 1000 um wide, and 100 um for nfet_03v3_nvt.
+
+## MIM capacitor
+
+`arotile::mimcap CELL` draws one sky130_fd_pr__cap_mim_m3_1 with ports TOP (metal 4) and BOT (metal 3). The netlist line names the top plate first, as Magic extracts it.
+
+| Option | Values | Default |
+|---|---|---|
+| `-w` | side along x, 1 to 30 um | 2 |
+| `-l` | side along y, 1 to 30 um | 2 |
+
+The longer side may be at most 20 times the shorter (capm.6), and the 1 um minimum is capm.1. Neither the model nor the rules bound the size, so a side stops at the 30 um of the kit's Magic device generator. The MIM layer lies on a metal 3 bottom plate that encloses it by 0.14 um (capm.3). One contact array covers it 0.14 um inside its edge (capm.4), under a metal 4 top plate that runs out 1.34 um to the right as the TOP strap. A metal 3 strip 1.2 um wide brings BOT out on the left. Other metal 3 must keep 1.2 um from the bottom plate (capm.2b), so the cell's recorded extent reaches 1.34 um past the MIM layer on every side, and a guard ring drawn with `-around` stays outside it. A ring around a capacitor brings itself out as GR. At tt the model gives 2 fF/um² on the MIM area widened by 0.15 um in each direction, so a square of 9.85 um is 0.2 pF (200.0 fF in the AC case of `tests/mimcap.test.tcl`).
+
+Magic also extracts the metal 4 strap over the bottom plate as a capacitance between TOP and BOT, as if the MIM layer did not shield it. The extracted 0.2 pF cell therefore carries about 9 fF more than its netlist (4.6 %), and the 30 um cell about 79 fF more (4.3 %).
+
+## Precision resistor
+
+`arotile::xres CELL` draws a sky130_fd_pr__res_xhigh_po folded into segments side by side. Its ports are the two ends A and B and the substrate terminal SUB, all on metal 1.
+
+| Option | Values | Default |
+|---|---|---|
+| `-w` | body width, one of the kit's 0.35, 0.69, 1.41, 2.85 and 5.73 um | 0.35 |
+| `-squares` | l/w of the whole body, an integer from 0.5 um of l (2 at 0.35 um, otherwise 1) to 20 mm of l (57142 at 0.35 um, 3490 at 5.73 um) | 100 |
+| `-segment` | longest l of one segment, 1 to 100 um, with at most 200 segments | 25 |
+
+The body is cut into the fewest segments whose l is at most `-segment`. Their lengths differ by 5 nm at most and add up to exactly the squares times the width. The segments stand 0.48 um apart (poly.9), each between two contact heads of 2.16 um (licon.1c), and metal 1 straps join the heads at the top and the bottom in turn. A is the lower head of the first segment and B the free head of the last. Each body is drawn 0.16 um shorter than its l, because Magic adds 0.08 um at each end when it extracts the device. A closed p+ ring 0.48 um from the poly ties the substrate under the resistor and is SUB, the model's third terminal. In a block, SUB is joined to the ground of the other substrate taps, because signoff's LVS shorts two ports that both tap the substrate. LVS does not compare a resistor's third terminal, so a wrong SUB in a netlist goes unseen.
+
+The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 with the segment's l, which is what Magic extracts. Every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (3 % high at 200 segments of 1 um), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the sheet resistance by 15 % either way.
+
+The model's temperature coefficient (tc1 of about −2.5e-3 per K) does not act in ngspice, because its body resistance depends on its own voltage, and ngspice applies no tc1 to such a resistor. The simulated resistance moves by less than 0.02 % from −40 °C to 85 °C, where the model states about +16 % and −14 %. A bias current set by this resistor is therefore simulated too flat over temperature, and the bias work must allow for it.
+
+The generic model takes any width, and Magic extracts a body of another width as sky130_fd_pr__res_xhigh_po with its w, but the kit characterises only its five widths, so the generator refuses the others. The least l of a line, 0.5 um, is that of the kit's Magic device generator. The longest segment and the most segments are bounds of the generator's own, which keep the largest cell near 17,800 um².
+
+## Body taps
+
+The body tap must reach every point of the diffusion within 14.5 um, so a tap row serves fingers up to 13.42 um wide (the library tests hold both sides of this edge) and a guard ring a device whose middle lies within 14.5 um of the ring. LU.2 allows 15 um, but Magic's full rules already flag a tap row at 14.88 um and pass it at 14.83 um (`studies/tap_distance.tcl`), so the generator keeps 0.5 um back and refuses a larger device. The mirror and the pair measure the same distance across their own rows and tracks. The mirror's tap row lies under its three tracks, so it serves fingers up to 12.48 um, and in a ring the length of the row decides (25.26 um at 1:16 with two fingers a unit).
+
+## Output and refusals
+
+Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
+
+## Sweep
+
+The sweep in `primitives/sweep.tcl` names every instance that is signed off, and `signoff/primitives.toml` lists the same cells. It holds each device type at its minimum and a typical length, with 1, 2 and 16 fingers, with a tap row and with a guard ring, and both ring types around devices of either kind. It also holds every generator at the edges of the range that it accepts, for each device type (the prefixes n5v, p5v and nvt):
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest finger on a tap row | `*_w13p42_l050_nf2` | 2 fingers of 13.42 um |
+| widest finger in a guard ring | `*_w100_l050_nf2_ring` | 2 fingers of 100 um |
+| widest finger in a guard ring at the most fingers | `*_w26p84_nf400_ring` | 400 fingers of 26.84 um |
+| longest gate | `*_w042_l20_nf2`, `nvt_w042_l0905_nf2` | L = 20 um, and 0.905 um for nfet_03v3_nvt, the last grid point under its 0.908 um |
+| most fingers on a tap row | `*_w042_l050_nf400` | 400 fingers of 0.42 um |
+| rings around the largest devices | `ring_n_around_n5v_nf400`, `ring_p_around_p5v_w100` | an n ring and a p ring |
+
+Switch arrays are swept with one, two and several columns of each device type, the two reference arrays of the switch bench (`sw_n5v_w6_l050_nf8_c2`, 96 um, and `sw_p5v_w10_l050_nf8_c4`, 320 um), a native bypass array of 50 um at L = 0.9 um in an isolated p-well (`sw_nvt_w5_l090_nf5_c2_iso`) and an array of 1200 um in two columns (`sw_n5v_w25_l050_nf24_c2`). Their edges are these:
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest finger on the longest line | `sw_n5v_w100_l050_nf10_c2`, `sw_p5v_w100_l050_nf10_c1`, `sw_nvt_w100_l050_nf1_c2_iso` | columns of 1000 um, and 100 um for nfet_03v3_nvt |
+| widest finger at the most fingers | `sw_p5v_w26p34_l050_nf37_c1` | the middle of the column 14.5 um from the taps |
+| most fingers | `sw_n5v_w042_l050_nf400_c2`, `sw_p5v_w042_l050_nf400_c1` | 400 fingers of 0.42 um in a column |
+| most columns | `sw_n5v_w042_l050_nf1_c16`, `sw_p5v_w042_l050_nf1_c16`, `sw_nvt_w042_l050_nf1_c16_iso` | 16 columns |
+| longest gate | `sw_n5v_w2_l20_nf2_c2`, `sw_p5v_w2_l20_nf2_c2`, `sw_nvt_w2_l0905_nf2_c2_iso` | L = 20 um, and 0.905 um for nfet_03v3_nvt |
+
+Mirrors are swept at the smallest unit of each device type (`mr_*_w042_l050_nf2_r1to1`), at the reference 3:4 mirror of the matching bench in both placements (`mr_n5v_w5_l5_nf2_r3to4_cc` and `_id`, units of two 5 um fingers at L = 5 um), at the comparators' ratio in PMOS (`mr_p5v_w5_l5_nf2_r4to3_cc_ring`), at the bias core's 1:8 in both types, at a native 3:4 in a ring and at 2:2. Their edges are these:
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest finger on a tap row | `mr_n5v_w12p48_l050_nf2_r1to16` | 12.48 um, the top of the diffusion 14.5 um from the taps |
+| widest finger in a ring of a long row | `mr_p5v_w25p26_l050_nf2_r1to16_ring` | 25.26 um at 1:16 |
+| widest finger | `mr_n5v_w100_l050_nf2_r1to1_ring` | 100 um |
+| native branch at its line limit | `mr_nvt_w12p48_l050_nf2_r1to4` | 99.84 um on the OUT line |
+| longest gate | `mr_n5v_w042_l20_nf2_r3to4_cc`, `mr_p5v_w042_l20_nf2_r3to4_cc`, `mr_nvt_w042_l0905_nf2_r3to4_cc` | L = 20 um, and 0.905 um for nfet_03v3_nvt |
+| most fingers | `mr_n5v_w042_l050_nf200_r1to1` | 400 fingers |
+| most units | `mr_p5v_w042_l050_nf12_r16to16_cc_ring` | 32 units in centroid order |
+| ratio turned round | `mr_p5v_w042_l050_nf2_r16to1` | 16:1 |
+
+Pairs are swept at the smallest unit of each device type in the abba row (`cp_*_w042_l050_nf1_abba`) and in the quad, at the reference NMOS pair of the matching bench (`cp_n5v_w8_l2_nf2_abba`, two units of two 8 um fingers at L = 2 um, 64 um² of gate for each device), at a PMOS pair of 112 um² (`cp_p5v_w14_l2_nf2_abba`), both also as a quad, and at a native pair. These sizes are eight and fourteen times the 8 um by 1 um inputs of the unbalanced-biased comparator paper (Table I). Gate area sets the spread by Pelgrom's law, and the measured 4.7 mV and 6.1 mV of 8 um by 1 um pairs need at least 5.5 and 13.7 times that area to reach the comparators' budgets of 2.0 mV and 1.65 mV. Their edges are these:
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest finger | `cp_n5v_w100_l050_nf1_abba` | 100 um |
+| widest finger at twenty fingers a unit | `cp_p5v_w23p64_l050_nf20_abba`, `cp_n5v_w11p3_l050_nf20_quad` | the middle of the row 14.5 um from the ring |
+| most fingers | `cp_n5v_w042_l050_nf100_abba` | 400 fingers |
+| longest line | `cp_n5v_w5_l050_nf100_abba`, `cp_nvt_w10_l050_nf5_quad` | 1000 um a device, and 100 um for nfet_03v3_nvt |
+| longest gate | `cp_n5v_w042_l20_nf1_quad`, `cp_p5v_w042_l20_nf1_abba`, `cp_nvt_w042_l0905_nf1_abba` | L = 20 um, and 0.905 um for nfet_03v3_nvt |
+
+MIM capacitors are swept at the smallest, the 0.2 pF comparator feedback capacitor and the largest:
+
+| Edge | Cell | Size |
+|---|---|---|
+| smallest | `mim_w1_l1` | 1 by 1 um, 2.6 fF |
+| comparator feedback capacitor | `mim_w9p85_l9p85` | 9.85 by 9.85 um, 0.2 pF |
+| largest | `mim_w30_l30` | 30 by 30 um, 1.82 pF |
+| thinnest at the longest side | `mim_w1_l20` | 1 by 20 um, the 20:1 limit |
+
+Resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), the 0.5 MOhm comparator and bias resistor (`xres_w069_sq230`, 500.6 kOhm at tt in 7 segments), one resistor of each middle width and 40 MOhm for a 50 nA load at 2 V (`xres_w035_sq15494_s100`, 39.99 MOhm at tt in 55 segments). The 0.69 um body of the 0.5 MOhm resistor matches about twice as well as 0.35 um, in about three times the area. Their edges are these:
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest body | `xres_w573_sq20` | 5 segments of 22.92 um at 5.73 um |
+| least resistance | `xres_w573_sq1` | 1 square of 5.73 um, 2.05 kOhm |
+| most segments | `xres_w035_sq571_s1` | 200 segments of 1 um and 0.995 um |
+| longest segments | `xres_w035_sq2000_s100` | 7 segments of 100 um |
+| most squares | `xres_w035_sq57142_s100` | 200 segments of 100 um, 147 MOhm |
+
+The resistances are those of the netlists at tt in ngspice, and Magic's extraction of each cell gives the same value within 0.001 %.
+
+Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates at tt the 100 um and longest-gate cells of each device type and the 400-finger NMOS in its ring, so a model bin is known to exist at each of these edges.
+
+## Switch bench
+
+`benches/switch.sp` measures the on-resistance of the two reference arrays, which the locked rows switch_n_ron and switch_p_ron hold to at most 50 Ohm at every corner. The gate is driven to vdd (the NMOS gate at vdd, the PMOS gate at ground with source and body at vdd), 50 mV is set across the switch, and the figure is 50 mV over the drain current. signoff runs it on the extracted netlists of both arrays, which keep their wire resistance (`parasitics = "rc"`). A current under 1 uA stops the run with an error and no figure, so that a missing or open array cannot read as a number. `tests/switch_bench.test.tcl` runs the same deck on stand-in resistors and on the schematic netlists at tt.
+
+The figures of `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone (build/signoff/primitives/spec/values.csv) are these:
+
+| Corner | ron_n_ohm | ron_p_ohm |
+|---|---|---|
+| tt | 39.4 | 41.6 |
+| ss_cold | 33.7 | 38.9 |
+| ff_hot | 43.7 | 42.7 |
+
+Both arrays are worst at ff_hot, 6.3 Ohm and 7.3 Ohm under the limit. At tt the NMOS array gives 3.78 kOhm um against the hand figure of 3.6 kOhm um, and its schematic netlist gives 3.46 kOhm um in `tests/switch_bench.test.tcl`. A first run of the same bench without wire resistance read 35.8 Ohm at tt, so the wiring adds about 3.6 Ohm there.
+
+## Matching bench
+
+`benches/matching.sp` measures the reference mirror `mr_n5v_w5_l5_nf2_r3to4_cc` and the reference pair `cp_n5v_w8_l2_nf2_abba`, which the stretch rows mirror_ratio_error and pair_offset_sigma hold. The diode-connected input of the mirror takes 100 nA and its output is held at vdd/2. The figure ratio_error_pct is the absolute error of the output to input ratio against 4/3 in percent, at most 1 % at every corner without mismatch. Each device of the pair is diode-connected and takes 100 nA, with sources and body at ground. The figure pair_offset_mv is V(GA) − V(GB), and its sigma over 40 mismatch samples at tt must be at most 2.0 mV. Each current source has 1e15 Ohm beside it, so that an open branch still has an operating point. A failed operating point, a branch under 10 nA or a diode-connected node above vdd stops the run with an error and no figure.
+
+`tests/matching_bench.test.tcl` runs the same deck on stand-in cells of known ratio and offset, in both orders of the branches, and on the schematic netlists at tt with the seeds and `.spiceinit` that signoff uses. There the mirror is held to the error that one 10 um unit predicts from its currents at the two drain voltages (bench over prediction within 1/√2 to √2), and the pair to 1.66 mV, which is the 4.7 mV of a pair of 8 um by 1 um devices at 100 nA scaled by the square root of the gate area (0.65 to 1.28 of it, three standard errors of a 40-sample sigma either side of the 0.91 that 300 seeds give).
+
+The figures after extraction come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone (build/signoff/primitives/spec/values.csv), and the schematic figures from `tclsh studies/matching.tcl`:
+
+| Figure | Corner | Extracted | Schematic |
+|---|---|---|---|
+| ratio_error_pct | tt | 0.48 | 0.53 |
+| ratio_error_pct | ss_cold | 0.29 | 0.41 |
+| ratio_error_pct | ff_hot | 0.69 | 0.69 |
+| sigma of pair_offset_mv over 40 samples | tt | 1.33 | 1.18 |
+
+The mirror's error comes from the output conductance of its units, because the output sits at 1 V and the input near the gate voltage. The extracted netlist lists every 5 um finger, which the model gives more output conductance than the 30 um and 40 um lines of the schematic. Smaller units miss the row after extraction, as `tclsh studies/mirror_size.tcl` shows (ratio error in %, extracted):
+
+| Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| two 3 um fingers at L = 3 um | 1.28 | 0.75 | 1.80 |
+| two 4 um fingers at L = 4 um | 0.74 | 0.44 | 1.05 |
+| two 5 um fingers at L = 5 um (reference) | 0.48 | 0.29 | 0.69 |
+
+The row holds the mirror without mismatch. With mismatch the reference mirror's ratio error ranges from 0.04 % to 5.8 % over 40 extracted samples at tt (`signoff sim signoff/primitives.toml matching --samples 40`), so the spread of a mirror's ratio, not its nominal error, dominates where a comparator's built-in offset depends on it. A 3 % ratio error moves the built-in offset by eta VT times 0.03, about 1.1 mV for COMP1.
+
+The size of the pair rests on the sigma over 300 seeds in `studies/matching.tcl`:
+
+| Pair | Gate area of each device | Seeds 1 to 40 | Seeds 1 to 300 |
+|---|---|---|---|
+| 8 um by 1 um | 8 um² | 3.32 mV | 4.26 mV |
+| two units of two 5 um fingers at L = 2 um | 40 um² | 1.49 mV | 1.92 mV |
+| `cp_n5v_w8_l2_nf2_abba` | 64 um² | 1.18 mV | 1.51 mV |
+
+A pair of 40 um², five times the paper's gate area, sits 4 % under the limit over 300 seeds, so about one set of 40 samples in three would miss it. The reference pair of 64 um² would miss it less than once in a hundred. The 4.7 mV of the plan for 8 um by 1 um reads 4.26 mV over 300 seeds, and Pelgrom's scaling with gate area holds for these draws.
