@@ -137,6 +137,20 @@ harness::case "mirror refuses a branch line just over 1000 um" {
     arotile::mirror_check t_line {-w 25 -l 0.5 -nf 20 -ratio 1:2 -guard 1}
 }
 
+# the farthest diffusion decides, whichever comes first, and the nearer
+# side of the ring measures it
+foreach order {{near far} {far near}} {
+    harness::case "tap distance takes the farther of two strips, $order" {
+        set boxes [dict create near {0 0 1000 1000} far {0 0 1000 9000}]
+        set plan [dict create guard 1 ring {-20000 -5000 21000 14000} \
+            diffusion [lmap name $order {dict get $boxes $name}]]
+        harness::equal 9500 [arotile::matched::tap_distance $plan]
+        dict set plan guard 0
+        dict set plan tap {-5000 -2290 6000 -2000}
+        harness::equal 11000 [arotile::matched::tap_distance $plan]
+    }
+}
+
 # mirror garbled input
 foreach {option value} {-w abc -w {} -l 1e -nf two -guard 2 -type nfet_01v8} {
     harness::case "mirror refuses $option '$value'" {

@@ -227,7 +227,7 @@ Every generator that joins the library brings its own edge cells. An edge cell t
 
 `benches/switch.sp` measures the on-resistance of the two reference arrays, which the locked rows switch_n_ron and switch_p_ron hold to at most 50 Ohm at every corner. The gate is driven to vdd (the NMOS gate at vdd, the PMOS gate at ground with source and body at vdd), 50 mV is set across the switch, and the figure is 50 mV over the drain current. signoff runs it on the extracted netlists of both arrays, which keep their wire resistance (`parasitics = "rc"`). A current under 1 uA stops the run with an error and no figure, so that a missing or open array cannot read as a number. `tests/switch_bench.test.tcl` runs the same deck on stand-in resistors and on the schematic netlists at tt.
 
-The figures of `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone (build/signoff/primitives/spec/values.csv) are these:
+The figures of `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of be312cf (build/signoff/primitives/spec/values.csv) are these:
 
 | Corner | ron_n_ohm | ron_p_ohm |
 |---|---|---|
@@ -243,7 +243,7 @@ Both arrays are worst at ff_hot, 6.3 Ohm and 7.3 Ohm under the limit. At tt the 
 
 `tests/matching_bench.test.tcl` runs the same deck on stand-in cells of known ratio and offset, in both orders of the branches, and on the schematic netlists at tt with the seeds and `.spiceinit` that signoff uses. There the mirror is held to the error that one 10 um unit predicts from its currents at the two drain voltages (bench over prediction within 1/√2 to √2), and the pair to 1.66 mV, which is the 4.7 mV of a pair of 8 um by 1 um devices at 100 nA scaled by the square root of the gate area (0.65 to 1.28 of it, three standard errors of a 40-sample sigma either side of the 0.91 that 300 seeds give).
 
-The figures after extraction come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone (build/signoff/primitives/spec/values.csv), and the schematic figures from `tclsh studies/matching.tcl`:
+The figures after extraction come from `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of be312cf (build/signoff/primitives/spec/values.csv), and the schematic figures from `tclsh studies/matching.tcl`:
 
 | Figure | Corner | Extracted | Schematic |
 |---|---|---|---|
