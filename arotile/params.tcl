@@ -20,9 +20,9 @@ proc arotile::check_cell_name {generator name} {
 }
 
 # spec: option kind default extra, where extra is {min max unit} for length,
-# {min max} for integer and the allowed values for choice. A text option
-# is checked by its generator. An empty default
-# means that the option is optional.
+# {min max} for integer and the allowed values for choice. A text option is
+# checked by its generator. An empty default means that the option is
+# optional.
 proc arotile::parse_options {generator spec arguments} {
     set options [dict create]
     set allowed {}

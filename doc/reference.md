@@ -270,4 +270,4 @@ The size of the pair rests on the sigma over 300 seeds in `studies/matching.tcl`
 | two units of two 5 um fingers at L = 2 um | 40 um² | 1.49 mV | 1.92 mV |
 | `cp_n5v_w8_l2_nf2_abba` | 64 um² | 1.18 mV | 1.51 mV |
 
-A pair of 40 um², five times the paper's gate area, sits 4 % under the limit over 300 seeds, so about one set of 40 samples in three would miss it. The reference pair of 64 um² would miss it less than once in a hundred. The 4.7 mV of the plan for 8 um by 1 um reads 4.26 mV over 300 seeds, and Pelgrom's scaling with gate area holds for these draws.
+A pair of 40 um², five times the paper's gate area, sits 4 % under the limit over 300 seeds, so about one set of 40 samples in three would miss it. The reference pair of 64 um² would miss it less than once in a hundred. The pair of 8 um by 1 um devices, measured earlier at 4.7 mV over 24 seeds, reads 4.26 mV over 300 seeds, and Pelgrom's scaling with gate area holds for these draws.
