@@ -192,25 +192,53 @@ proc matching::pair_offsets {folder corner cells name count} {
     return $offsets
 }
 
-# ratio error predicted from one unit of the mirror, two 5 um fingers at
-# L = 5 um, at the reference's 100/3 nA: its current with the drain at vdd/2
-# against with the drain on the gate. Two copies stand for the one unit at
-# two drain voltages, which is exact without mismatch.
+# the reference mirror's options, read from the header line that its
+# generator writes into the netlist
+proc matching::mirror_options {{path ""}} {
+    variable root
+    variable mirror
+    if {$path eq ""} {
+        set path [file join $root build spice $mirror.spice]
+    }
+    set first [lindex [split [read_text $path] \n] 0]
+    if {![regexp "^\\* $mirror: written by arotile::mirror (.*)\$" $first -> options]} {
+        error "$path does not begin with the line that arotile::mirror writes"
+    }
+    foreach option {-type -w -l -nf -ratio} {
+        if {![dict exists $options $option]} {
+            error "$path names no $option"
+        }
+    }
+    if {![regexp {^(\d+):(\d+)$} [dict get $options -ratio] -> input output]} {
+        error "$path has a ratio [dict get $options -ratio]"
+    }
+    return [dict merge $options [dict create input $input output $output]]
+}
+
+# ratio error predicted from one unit of the mirror at the reference's
+# current per unit: its current with the drain at vdd/2 against with the
+# drain on the gate. Two copies stand for the one unit at two drain
+# voltages, which is exact without mismatch.
 proc matching::predict_ratio_error {folder corner} {
-    set body {
-xdiode gate gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5
-xout drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5
-iref 0 gate {100n/3}
+    set options [mirror_options]
+    set type [dict get $options -type]
+    set unit [expr {[dict get $options -nf] * [dict get $options -w]}]
+    set length [dict get $options -l]
+    set input [dict get $options input]
+    set body [string map [list @TYPE@ $type @W@ $unit @L@ $length @UNITS@ $input] {
+xdiode gate gate 0 0 sky130_fd_pr__@TYPE@ w=@W@ l=@L@
+xout drain gate 0 0 sky130_fd_pr__@TYPE@ w=@W@ l=@L@
+iref 0 gate {100n/@UNITS@}
 vout drain 0 {vdd/2}
 
 .control
 set num_threads=1
 op
-let predicted_error_pct = 100 * (-i(vout) / (1e-7 / 3) - 1)
+let predicted_error_pct = 100 * (-i(vout) / (1e-7 / @UNITS@) - 1)
 echo "predicted_error_pct = $&predicted_error_pct"
 .endc
 .end
-}
+}]
     set result [simulate $folder "mirror unit at two drain voltages" [header $corner] "" \
         $body predicted_error_pct]
     return [figure $result predicted_error_pct]
@@ -229,16 +257,17 @@ proc matching::pair_netlist {name width length lines} {
     return $text
 }
 
-# the reference mirror with one line for each 5 um finger, as the extracted
+# the reference mirror with one line for each finger, as the extracted
 # netlist lists it
 proc matching::mirror_fingers {} {
     variable mirror
+    set options [mirror_options]
+    set line "sky130_fd_pr__[dict get $options -type] w=[dict get $options -w] l=[dict get $options -l]"
     set text ".subckt $mirror IN OUT S B\n"
-    for {set finger 1} {$finger <= 6} {incr finger} {
-        append text "XIN$finger IN IN S B sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5\n"
-    }
-    for {set finger 1} {$finger <= 8} {incr finger} {
-        append text "XOUT$finger OUT IN S B sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5\n"
+    foreach {name drain units} [list XIN IN [dict get $options input] XOUT OUT [dict get $options output]] {
+        for {set finger 1} {$finger <= $units * [dict get $options -nf]} {incr finger} {
+            append text "$name$finger $drain IN S B $line\n"
+        }
     }
     append text ".ends\n"
     return $text

@@ -156,6 +156,23 @@ harness::case "sigma of known samples" {
     harness::near 1.290994 [matching::sigma {4 3 2 1}] 1e-6
     harness::refused {two values or more} {matching::sigma 1}
 }
+proc header_file {name first} {
+    global runs
+    file mkdir $runs
+    set path [file join $runs $name.spice]
+    matching::write_text $path "$first\n.subckt x IN OUT S B\n.ends\n"
+    return $path
+}
+harness::case "the mirror's options are read from its netlist" {
+    set options [matching::mirror_options [header_file good "* $mirror: written by arotile::mirror -type nfet_g5v0d10v5 -w 5 -l 5 -nf 2 -ratio 4:3"]]
+    harness::equal {5 5 2 4 3} [lmap key {-w -l -nf input output} {dict get $options $key}]
+}
+harness::case "a netlist from another generator or with options missing is refused" {
+    harness::refused {does not begin with the line} {matching::mirror_options [header_file other "* $mirror: written by arotile::cc_pair -w 5"]}
+    harness::refused {names no -nf} {matching::mirror_options [header_file no_nf "* $mirror: written by arotile::mirror -type nfet_g5v0d10v5 -w 5 -l 5 -ratio 3:4"]}
+    harness::refused {has a ratio 3to4} {matching::mirror_options [header_file bad_ratio "* $mirror: written by arotile::mirror -type nfet_g5v0d10v5 -w 5 -l 5 -nf 2 -ratio 3to4"]}
+    harness::refused {missing or unreadable} {matching::mirror_options [file join $runs none.spice]}
+}
 harness::case "an unknown corner is refused" {
     harness::refused {unknown corner sf_hot} {matching::header sf_hot}
 }
