@@ -163,7 +163,8 @@ Every row that a finding adds to the project's own configuration stands in
        the whole start-up chain in part 7. ngspice applies no temperature
        coefficient to the body of res_xhigh_po, whose value depends on its
        own voltage, so the simulated resistor moves by less than 0.02 %
-       from -40 C to 85 C (``build/spice/xres_w069_sq230.spice`` at tt). A
+       from -40 C to 85 C (``xres_w069_sq230`` at tt in
+       ``studies/passives.tcl``). A
        bench at ff_hot therefore sees only the low resistor corner, about
        1.18 times the current, not the 1.35 times of this finding, and part
        5 must add the rest by hand.

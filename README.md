@@ -41,7 +41,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `arotile/` | the library |
 | `doc/reference.md` | the library's reference manual |
 | `primitives/` | the sweep and its build script |
-| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, and the matching of mirror and pair sizes |
+| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, and the values of the resistor and capacitor cells |
 | `benches/` | ngspice decks that signoff runs at every corner |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |

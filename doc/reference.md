@@ -126,7 +126,7 @@ The netlist has two lines, XA and XB, each of the device's whole width (two unit
 
 The longer side may be at most 20 times the shorter (capm.6), and the 1 um minimum is capm.1. Neither the model nor the rules bound the size, so a side stops at the 30 um of the kit's Magic device generator. The MIM layer lies on a metal 3 bottom plate that encloses it by 0.14 um (capm.3). One contact array covers it 0.14 um inside its edge (capm.4), under a metal 4 top plate that runs out 1.34 um to the right as the TOP strap. A metal 3 strip 1.2 um wide brings BOT out on the left. Other metal 3 must keep 1.2 um from the bottom plate (capm.2b), so the cell's recorded extent reaches 1.34 um past the MIM layer on every side, and a guard ring drawn with `-around` stays outside it. A ring around a capacitor brings itself out as GR. At tt the model gives 2 fF/um² on the MIM area widened by 0.15 um in each direction, so a square of 9.85 um is 0.2 pF (200.0 fF in the AC case of `tests/mimcap.test.tcl`).
 
-Magic also extracts the metal 4 strap over the bottom plate as a capacitance between TOP and BOT, as if the MIM layer did not shield it. The extracted 0.2 pF cell therefore carries about 9 fF more than its netlist (4.6 %), and the 30 um cell about 79 fF more (4.3 %).
+Magic also extracts the metal 4 strap over the bottom plate as a capacitance between TOP and BOT, as if the MIM layer did not shield it. With the wiring that signoff extracts, the 0.2 pF cell reads 210.9 fF against the 200.0 fF of its netlist (5.4 %), the 30 um cell 1902 fF against 1818 fF (4.6 %), and the smallest cell 17 % more, at 1 MHz and tt in `tclsh studies/passives.tcl`.
 
 ## Precision resistor
 
@@ -140,9 +140,9 @@ Magic also extracts the metal 4 strap over the bottom plate as a capacitance bet
 
 The body is cut into the fewest segments whose l is at most `-segment`. Their lengths differ by 5 nm at most and add up to exactly the squares times the width. The segments stand 0.48 um apart (poly.9), each between two contact heads of 2.16 um (licon.1c), and metal 1 straps join the heads at the top and the bottom in turn. A is the lower head of the first segment and B the free head of the last. Each body is drawn 0.16 um shorter than its l, because Magic adds 0.08 um at each end when it extracts the device. A closed p+ ring 0.48 um from the poly ties the substrate under the resistor and is SUB, the model's third terminal. In a block, SUB is joined to the ground of the other substrate taps, because signoff's LVS shorts two ports that both tap the substrate. LVS does not compare a resistor's third terminal, so a wrong SUB in a netlist goes unseen.
 
-The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 with the segment's l, which is what Magic extracts. Every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (3 % high at 200 segments of 1 um), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the sheet resistance by 15 % either way.
+The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 with the segment's l, which is what Magic extracts. Every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (1.474 MOhm against 1.431 MOhm, 3 % high, at 200 segments of 1 um in `tclsh studies/passives.tcl`), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the resistance by 15 % either way (575.6 and 425.5 kOhm for the 0.5 MOhm cell at ss_cold and ff_hot, against 500.6 kOhm at tt, in the same study).
 
-The model's temperature coefficient (tc1 of about −2.5e-3 per K) does not act in ngspice, because its body resistance depends on its own voltage, and ngspice applies no tc1 to such a resistor. The simulated resistance moves by less than 0.02 % from −40 °C to 85 °C, where the model states about +16 % and −14 %. A bias current set by this resistor is therefore simulated too flat over temperature, and the bias work must allow for it.
+The model's temperature coefficient (tc1 of about −2.5e-3 per K) does not act in ngspice, because its body resistance depends on its own voltage, and ngspice applies no tc1 to such a resistor. At tt the simulated 0.5 MOhm cell reads 500.58, 500.61 and 500.52 kOhm at −40 °C, 27 °C and 85 °C in `tclsh studies/passives.tcl`, where the model states about +16 % and −14 %. A bias current set by this resistor is therefore simulated too flat over temperature, and the bias work must allow for it.
 
 The generic model takes any width, and Magic extracts a body of another width as sky130_fd_pr__res_xhigh_po with its w, but the kit characterises only its five widths, so the generator refuses the others. The least l of a line, 0.5 um, is that of the kit's Magic device generator. The longest segment and the most segments are bounds of the generator's own, which keep the largest cell near 17,800 um².
 
@@ -219,7 +219,7 @@ Resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), the 0.5 MOhm c
 | longest segments | `xres_w035_sq2000_s100` | 7 segments of 100 um |
 | most squares | `xres_w035_sq57142_s100` | 200 segments of 100 um, 147 MOhm |
 
-The resistances are those of the netlists at tt in ngspice, and Magic's extraction of each cell gives the same value within 0.001 %.
+The resistances and capacitances are those of the netlists at tt in `tclsh studies/passives.tcl`, and the extraction of each resistor gives the same value within 0.001 % there.
 
 Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates at tt the 100 um and longest-gate cells of each device type and the 400-finger NMOS in its ring, so a model bin is known to exist at each of these edges.
 
