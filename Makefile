@@ -1,8 +1,9 @@
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS = primitives rectifier monitor
+PRIMITIVES = primitives transistors switches matched passives
+CONFIGS = $(PRIMITIVES) rectifier monitor
 
-.PHONY: all tools build signoff test clean
+.PHONY: all tools build signoff test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
 
 all: signoff
 
@@ -16,12 +17,21 @@ tools:
 build: tools
 	$(MAGIC) primitives/build.tcl </dev/null
 
-# every configuration runs, and any that fails fails the target
+# one configuration's cells, as its fault copies rebuild them
+$(addprefix build-,$(PRIMITIVES)): build-%: tools
+	AROTILE_CONFIGS=$* $(MAGIC) primitives/build.tcl </dev/null
+
+# the configurations run side by side; each prints its whole output when it
+# ends, and any that fails fails the target
 signoff: build
-	@status=0; \
-	for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml || status=1; \
-	done; \
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%:
+	@mkdir -p build/logs
+	@started=$$(date +%s); \
+	signoff run signoff/$*.toml >build/logs/signoff-$*.out 2>&1; status=$$?; \
+	cat build/logs/signoff-$*.out; \
+	echo "signoff/$*.toml took $$(( $$(date +%s) - started )) s"; \
 	exit $$status
 
 test: build

@@ -320,6 +320,16 @@ proc arotile::matched::strip_draw {kind plan row strip} {
         set x2 [expr {$x0 + $column + $last * $pitch + $length}]
         set pc_x1 [expr {$x1 + [arotile::rule poly_licon]}]
         set pc_x2 [expr {$x2 - [arotile::rule poly_licon]}]
+
+        # Magic centres the cuts of a poly contact and grows the nitride cut
+        # from them, merging gaps under 0.26 um only. A dummy's contact is
+        # therefore one cut at its outer end, so that its nitride cut stays
+        # clear of the next bar's for every gate length and row (npc.2).
+        if {$net eq "tie_left"} {
+            set pc_x2 [expr {$pc_x1 + $contact}]
+        } elseif {$net eq "tie_right"} {
+            set pc_x1 [expr {$pc_x2 - $contact}]
+        }
         arotile::draw::rect poly $x1 $bar_bottom $x2 $bar_top
         arotile::draw::rect pc $pc_x1 $pc_y1 $pc_x2 $pc_y2
         arotile::draw::rect li [expr {$pc_x1 - $li_end}] $pc_y1 [expr {$pc_x2 + $li_end}] $pc_y2

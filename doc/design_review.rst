@@ -12,7 +12,13 @@ review of the start-up change that finding 12 brought in. Findings 17 to 21
 are the five cases of a second reading of the architecture and the
 specification. The review found that each held for the architecture as it then
 stood, which was changed to two modes set by the present level of VDD.
-Findings 22 to 26 come from the review of that mode change.
+Findings 22 to 26 come from the review of that mode change. Findings 27 to 34
+come from the review of the bench and CACE change, which gave every primitive
+an xschem symbol, made every bench an xschem testbench, ran CACE datasheets in
+CI and named the resistor's missing temperature coefficient. Findings 35 to 37
+are faults found when the landed primitives were tried as a new user would
+try them, with sizes between the sweep's points and on a machine of two
+cores.
 
 The figures of a finding are those of the review, worked by hand or simulated
 on the PDK models, unless the status names a run of this project.
@@ -21,9 +27,8 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status column gives the state of main after the mirrors, the
-common-centroid pairs, the MIM capacitor and the precision resistor joined
-the library. A test that is not written yet names the part of the
+The status column gives the state of main after the repair of the mirror's
+row ends, the resistor's temperature coefficient and the CI time. A test that is not written yet names the part of the
 work order that brings it:
 
 1. Library core: ``arotile::mos``, ``arotile::guard_ring``, the ΔV script,
@@ -44,6 +49,11 @@ work order that brings it:
    check (``scripts/check_guard.tcl``).
 10. CACE datasheets and corner crossings.
 11. VOUT-good monitor with its load switch.
+
+The xschem testbenches and symbols of the primitives, with their CACE
+datasheet and corner crossings, are taken from part 10 ahead of part 4,
+because the comparators, the bias and the rectifier bring their benches in
+that form.
 
 Every row that a finding adds to the project's own configuration stands in
 ``signoff/pending`` until its part lands.
@@ -160,14 +170,19 @@ Every row that a finding adds to the project's own configuration stands in
        ff_hot.
      - Quiescent bench at ff_hot.
      - Not written yet. The quiescent bench comes with part 5 and is run with
-       the whole start-up chain in part 7. ngspice applies no temperature
-       coefficient to the body of res_xhigh_po, whose value depends on its
-       own voltage, so the simulated resistor moves by less than 0.02 %
-       from -40 C to 85 C (``xres_w069_sq230`` at tt in
-       ``studies/passives.tcl``). A
-       bench at ff_hot therefore sees only the low resistor corner, about
-       1.18 times the current, not the 1.35 times of this finding, and part
-       5 must add the rest by hand.
+       the whole start-up chain in part 7. In the combined kit that signoff
+       uses, the body of res_xhigh_po takes no temperature coefficient in
+       ngspice, because its coefficients sit on the ``.model`` card of a
+       resistor whose value is an expression of its own voltage, and ngspice
+       reads them only from the instance line. The simulated resistor
+       moves by less than 0.02 % from -40 C to 85 C (``xres_w069_sq230`` at
+       tt in ``studies/passives.tcl``). A bench at ff_hot therefore sees only
+       the low resistor corner, about 1.18 times the current, not the 1.35
+       times of this finding. The card's body tc1 is -2.47e-3 at the nominal
+       sheet and the older ``libs.tech/ngspice`` library's -1.47e-3, which
+       put the cell at 431.4 or 461.3 kOhm at 85 C against 500.6 kOhm
+       simulated (same study). Part 5 must hold its figures at ff_hot and
+       ss_cold with either coefficient applied.
    * - 7
      - Bias and comparators cannot wake below about 1.2 V at ss_cold
      - serious
@@ -471,3 +486,191 @@ Every row that a finding adds to the project's own configuration stands in
        signoff. The fault ``no_deep_nwell`` leaves the deep n-well out, so
        that B joins GR, and LVS must fail. The check case and the standby
        bench on the extracted netlist come with part 9.
+   * - 27
+     - One xschem testbench cannot serve both signoff and CACE
+     - serious
+     - CACE 2.13 substitutes CACE{...} in a .sch template and reads its
+       results from a .data file, while the deck that signoff runs takes
+       {param} and prints "name = value". A testbench with CACE{vp} leaves
+       that token in the built deck and voids every signoff run, and one with
+       {vp} gives CACE no condition and no .data file. A generated primitive
+       has no xschem/NAME.sch, so CACE stops before it simulates.
+     - Each bench is one plain body netlisted from xschem (device under test,
+       sources and measurements, no .param of its own), which is the deck
+       that signoff runs. Each CACE template is a wrapper .sch that sets the
+       conditions, includes CACE{DUT_path} and the body, and writes the .data
+       file. A primitive's device under test is an xschem schematic holding
+       the cell's symbol.
+     - CACE and signoff agree within 1 % on one figure of each bench, at tt
+       and at ss_cold.
+     - Not written yet. The switch and matching benches are still hand
+       written decks. Their xschem bodies, the primitives' symbols and
+       ``cace/primitives.yaml`` come with part 10, taken ahead of part 4.
+   * - 28
+     - A layout fault voids every bench that probes an inner net
+     - serious
+     - native_stress_v probes VNEG, the gate of MB2 and the inner natives.
+       Under a layout fault signoff can probe only nets labelled in the top
+       cell, and VNEG is no port, so the copies of bias_ratio_inverted and
+       switch_quarter_width cannot run. A crash is no catch, so the faults
+       check would fail at every landing.
+     - Every net that a bench probes is labelled in the top cell of the
+       rectifier, and a test holds the extracted netlist to carry each of
+       them.
+     - Both simulated faults caught by their rows, not by a void run.
+     - Not written yet, comes with part 9.
+   * - 29
+     - CI cannot end within 60 minutes on a 2-core machine
+     - serious
+     - A machine of this project may have 2 cores. The primitives alone took
+       17.5 min on 8 cores, and the plan's 40 min of rectifier simulation on
+       2 cores left out the rectifier's DRC, LVS and extraction, its fault
+       copies that rebuild and re-extract it, the monitor and the CACE
+       install.
+     - The CI budget adds up every measured item on 2 cores. CI runs each
+       CACE datasheet at its typical point only, and the full runs are made
+       outside CI. The layout part keeps the sum under 60 min, and each
+       block's closing note gives the time of every item.
+     - CI timed under two cores (taskset) at each review.
+     - Partly in place. Finding 37 splits the primitives' sign-off into five
+       configurations that run side by side, and the closing note of that
+       repair gives each one's check times on 8 cores and on 2. The CACE
+       install and the blocks' items join the sum with parts 4 to 11.
+   * - 30
+     - The comparator probe's delay at ss_cold used typical bias currents
+     - serious
+     - IR follows VT/R. At ss_cold VT is 0.777 of tt and R about 1.15 of tt
+       (1.27 with the dropped temperature coefficient), so IR is about
+       100 nA against 150 nA and the comparators get about 30 and 40 nA. The
+       measured 2.3 us turn-off delay then scales to about 3.4 us, over the
+       3 us budget.
+     - Until the bias exists, the comparator benches feed at each corner the
+       currents that the bias law gives there, with the resistor's
+       temperature coefficient applied, and the delay budget is met at those
+       currents.
+     - Comparator delay at ss_cold at that corner's bias current.
+     - Not written yet, comes with part 4. ``studies/passives.tcl`` gives the
+       resistor with either coefficient applied (finding 36).
+   * - 31
+     - CACE's corners are not signoff's
+     - serious
+     - CACE selects one section of the combined library through the kit's
+       corner symbol, and its ss and ff sections keep nominal R and C, while
+       signoff's ss_cold and ff_hot load the high and low R and C files. The
+       same 0.35 by 87.5 um resistor reads 644.8 kOhm in CACE's ss at -40 C
+       and about 741 kOhm in signoff's ss_cold, so the bias differs by 15 %
+       under one name, and the crossing of passives against transistors
+       cannot be set at all.
+     - The CACE templates load the transistor, resistor and capacitor
+       parameter files of the combined library as separate conditions, named
+       as signoff's corners, so that the crossings turn each one on its own.
+     - CACE against signoff at ss_cold on one figure.
+     - Not written yet, comes with part 10, taken ahead of part 4.
+   * - 32
+     - A registry outage passes quietly
+     - minor
+     - If CACE cannot be installed, the fallback to plain ngspice runs only
+       signoff's points and CI still passes.
+     - A failed CACE install fails CI. The fallback serves a machine without
+       CACE outside CI, and the README says so.
+     - The CI log of a run without the registry.
+     - Not written yet, comes with part 10, taken ahead of part 4.
+   * - 33
+     - The tool row has nothing failing under a signoff key
+     - minor
+     - Once the quiescent row passes in signoff on the combined library, a
+       'tool:' row under rectifier:spec:quiescent has nothing failing under
+       it, and signoff asks for its removal.
+     - The 'tool:' row stands under a key of the project's own and stays
+       until the library or signoff applies the coefficient. The project's
+       own check stands in meanwhile.
+     - ``signoff/pending`` read at review.
+     - In place. The row ``arotile:models:res_xhigh_po_tc`` of
+       ``signoff/pending`` starts with 'tool:', and ``studies/passives.tcl``
+       stands in (finding 36).
+   * - 34
+     - The two kit libraries disagree on the resistor's value, not only on
+       its coefficient
+     - minor
+     - At 27 C the 0.35 um resistor reads 644.8 kOhm in the combined library
+       and 500.1 kOhm in libs.tech/ngspice, which no temperature coefficient
+       explains. The combined model divides by the effective width
+       (w - 0.056 um, less a narrow-width term below 0.69 um), and the older
+       base model of libs.tech/ngspice by the drawn width. The combined card
+       also writes tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3 at the nominal
+       2 kOhm sheet, where the older model scales that term by the sheet's
+       variation, zero at nominal.
+     - Values come from the combined library that signoff judges. The
+       project's own check applies both coefficients, and the design holds
+       with either.
+     - Passives study at three temperatures.
+     - In place for the library. ``tclsh studies/passives.tcl`` prints the
+       0.35 by 87.5 um line in both libraries at -40, 27 and 85 C (645.2
+       kOhm at each in the combined library, 555.9, 500.6 and 462.5 kOhm in
+       libs.tech/ngspice, at 10 mV), and every sweep resistor with each
+       coefficient applied. ``tests/passives.test.tcl`` holds the correction
+       to a hand calculation at -40 C and 85 C that a swapped sign of either
+       coefficient, or body and head coefficients exchanged, would miss.
+       Each block that uses the resistor shows its figures with both, from
+       part 4 on.
+   * - 35
+     - The mirror's row ends break npc.2
+     - moderate
+     - A mirror at L = 0.77 um in a row of 200 fingers gives two npc.2
+       errors in the kit's KLayout deck, one at each row end, and so does a
+       row of 24 fingers at L = 0.75 um. Magic centres the cuts of each poly
+       contact and grows the nitride poly cut 0.1 um around them. The dummy's
+       contact ran along its whole gate 0.38 um from the gate bar's contact,
+       so the two nitride cuts stood 0.18 um apart plus both cuts' insets,
+       which depend on the gate length and the row. Where that fell between
+       0.26 um, under which Magic merges them, and the 0.27 um of npc.2, the
+       deck refused it. LVS and extraction pass, so only DRC sees it.
+     - The dummy's poly contact is one cut at the outer end of its gate,
+       which keeps the two contacts at least 0.61 um apart at every length.
+     - Seven mirrors that broke npc.2 before the mend, of each device type,
+       both placements and with rings. Every generator that draws gate
+       contacts swept at 13 lengths from 0.53 to 0.89 um in rows of more than
+       a hundred fingers. A library test that the dummy's contact is one cut
+       0.47 um clear of its neighbour.
+     - In place. The 59 cells are in ``signoff/matched.toml``,
+       ``signoff/transistors.toml`` and ``signoff/switches.toml`` and pass
+       DRC, LVS and extraction. ``tests/matched.test.tcl`` holds the dummy's
+       contact at seven mirror sizes and in both pair patterns, and 9 of its
+       cases fail on the drawing before the mend.
+   * - 36
+     - The resistor's temperature coefficient is missing from the models
+     - serious
+     - The combined library gives res_xhigh_po no temperature coefficient in
+       ngspice. Its coefficients sit on a ``.model`` card of a resistor whose
+       value is an expression of its own voltage, and ngspice drops them
+       there. A 0.35 um by 87.5 um resistor reads 645.2 kOhm at -40, 27 and
+       85 C, where libs.tech/ngspice gives 555.9, 500.6 and 462.5 kOhm. A
+       bias current set by it is about 10 % lower at -40 C and 8 % higher at
+       85 C than signoff simulates. The earlier entry of finding 6 gave
+       another cause, which was not what was seen.
+     - A 'tool:' row of the project's own names the gap until the library or
+       signoff applies the coefficient. ``studies/passives.tcl`` stands in
+       and prints each sweep resistor at -40, 27 and 85 C with the body's
+       tc1 at -1.47e-3 and at -2.47e-3. Every figure that depends on the
+       resistor holds with either.
+     - ``tests/passives.test.tcl``: one point against a hand calculation,
+       and a check that the combined library still drops the body's
+       coefficients, so that the correction is not counted twice.
+     - In place as the stand-in. The reference manual and finding 6 give the
+       cause and both libraries' values.
+   * - 37
+     - CI is too slow on two cores
+     - serious
+     - With ``.ci/run`` held to two cores by taskset on a fresh clone, the
+       primitives alone took 1,576 s: DRC 530 s, LVS and extraction 234 s,
+       the rows 65 s and the eight fault copies 893 s. A fault copy rebuilt
+       and re-checked all 111 cells, whichever cell its patch touched, and
+       DRC ran as one process over every cell.
+     - The sweep's sign-off is split into ``signoff/primitives.toml`` (the
+       locked limits, the reference cells and their benches) and four
+       configurations by generator family, each with the faults of its
+       generators and a build target that draws only its own cells.
+       ``make signoff`` runs them side by side.
+     - CI time under two cores at every landing, with each configuration's
+       check times.
+     - In place. The closing note of the repair gives the times.

@@ -172,3 +172,95 @@ lappend sweep {*}{
     xres_w035_sq2000_s100     xres {-w 0.35 -squares 2000 -segment 100}
     xres_w035_sq57142_s100    xres {-w 0.35 -squares 57142 -segment 100}
 }
+
+# mirrors whose dummy contacts broke npc.2 before each dummy got one cut
+# at its outer end: each device type, both placements, rings, a long row
+# and a short one
+lappend sweep {*}{
+    mr_n5v_w042_l077_nf100_r1to1           mirror  {-type nfet_g5v0d10v5 -w 0.42 -l 0.77 -nf 100 -ratio 1:1}
+    mr_n5v_w2_l0705_nf28_r3to4_cc          mirror  {-type nfet_g5v0d10v5 -w 2 -l 0.705 -nf 28 -ratio 3:4 -placement centroid}
+    mr_p5v_w042_l0685_nf16_r4to3_ring      mirror  {-type pfet_g5v0d10v5 -w 0.42 -l 0.685 -nf 16 -ratio 4:3 -guard 1}
+    mr_p5v_w1_l0705_nf28_r4to3_cc_ring     mirror  {-type pfet_g5v0d10v5 -w 1 -l 0.705 -nf 28 -ratio 4:3 -placement centroid -guard 1}
+    mr_nvt_w042_l0655_nf100_r1to1          mirror  {-type nfet_03v3_nvt -w 0.42 -l 0.655 -nf 100 -ratio 1:1}
+    mr_nvt_w084_l0685_nf16_r3to4_cc_ring   mirror  {-type nfet_03v3_nvt -w 0.84 -l 0.685 -nf 16 -ratio 3:4 -placement centroid -guard 1}
+    mr_n5v_w042_l075_nf12_r1to1            mirror  {-type nfet_g5v0d10v5 -w 0.42 -l 0.75 -nf 12 -ratio 1:1}
+}
+
+# gate lengths between the round values in rows of more than a hundred
+# fingers, for every generator that draws gate contacts
+lappend sweep {*}{
+    n5v_w042_l053_nf120                mos          {-type nfet_g5v0d10v5 -w 0.42 -l 0.53 -nf 120}
+    p5v_w042_l056_nf120_ring           mos          {-type pfet_g5v0d10v5 -w 0.42 -l 0.56 -nf 120 -guard 1}
+    nvt_w042_l059_nf120                mos          {-type nfet_03v3_nvt -w 0.42 -l 0.59 -nf 120}
+    n5v_w042_l062_nf120_ring           mos          {-type nfet_g5v0d10v5 -w 0.42 -l 0.62 -nf 120 -guard 1}
+    p5v_w042_l065_nf120                mos          {-type pfet_g5v0d10v5 -w 0.42 -l 0.65 -nf 120}
+    nvt_w042_l068_nf120_ring           mos          {-type nfet_03v3_nvt -w 0.42 -l 0.68 -nf 120 -guard 1}
+    n5v_w042_l071_nf120                mos          {-type nfet_g5v0d10v5 -w 0.42 -l 0.71 -nf 120}
+    p5v_w042_l074_nf120_ring           mos          {-type pfet_g5v0d10v5 -w 0.42 -l 0.74 -nf 120 -guard 1}
+    nvt_w042_l077_nf120                mos          {-type nfet_03v3_nvt -w 0.42 -l 0.77 -nf 120}
+    n5v_w042_l080_nf120_ring           mos          {-type nfet_g5v0d10v5 -w 0.42 -l 0.8 -nf 120 -guard 1}
+    p5v_w042_l083_nf120                mos          {-type pfet_g5v0d10v5 -w 0.42 -l 0.83 -nf 120}
+    nvt_w042_l086_nf120_ring           mos          {-type nfet_03v3_nvt -w 0.42 -l 0.86 -nf 120 -guard 1}
+    n5v_w042_l089_nf120                mos          {-type nfet_g5v0d10v5 -w 0.42 -l 0.89 -nf 120}
+    sw_p5v_w042_l053_nf120_c1          switch_array {-type pfet_g5v0d10v5 -w 0.42 -l 0.53 -nf 120 -columns 1}
+    sw_nvt_w042_l056_nf120_c1          switch_array {-type nfet_03v3_nvt -w 0.42 -l 0.56 -nf 120 -columns 1}
+    sw_n5v_w042_l059_nf120_c1          switch_array {-type nfet_g5v0d10v5 -w 0.42 -l 0.59 -nf 120 -columns 1}
+    sw_p5v_w042_l062_nf120_c1          switch_array {-type pfet_g5v0d10v5 -w 0.42 -l 0.62 -nf 120 -columns 1}
+    sw_nvt_w042_l065_nf120_c1          switch_array {-type nfet_03v3_nvt -w 0.42 -l 0.65 -nf 120 -columns 1}
+    sw_n5v_w042_l068_nf120_c1          switch_array {-type nfet_g5v0d10v5 -w 0.42 -l 0.68 -nf 120 -columns 1}
+    sw_p5v_w042_l071_nf120_c1          switch_array {-type pfet_g5v0d10v5 -w 0.42 -l 0.71 -nf 120 -columns 1}
+    sw_nvt_w042_l074_nf120_c1          switch_array {-type nfet_03v3_nvt -w 0.42 -l 0.74 -nf 120 -columns 1}
+    sw_n5v_w042_l077_nf120_c1          switch_array {-type nfet_g5v0d10v5 -w 0.42 -l 0.77 -nf 120 -columns 1}
+    sw_p5v_w042_l080_nf120_c1          switch_array {-type pfet_g5v0d10v5 -w 0.42 -l 0.8 -nf 120 -columns 1}
+    sw_nvt_w042_l083_nf120_c1          switch_array {-type nfet_03v3_nvt -w 0.42 -l 0.83 -nf 120 -columns 1}
+    sw_n5v_w042_l086_nf120_c1          switch_array {-type nfet_g5v0d10v5 -w 0.42 -l 0.86 -nf 120 -columns 1}
+    sw_p5v_w042_l089_nf120_c1          switch_array {-type pfet_g5v0d10v5 -w 0.42 -l 0.89 -nf 120 -columns 1}
+    mr_nvt_w042_l053_nf16_r3to4_cc_ring mirror       {-type nfet_03v3_nvt -w 0.42 -l 0.53 -nf 16 -ratio 3:4 -placement centroid -guard 1}
+    mr_n5v_w042_l056_nf16_r3to4        mirror       {-type nfet_g5v0d10v5 -w 0.42 -l 0.56 -nf 16 -ratio 3:4}
+    mr_p5v_w042_l059_nf16_r3to4_cc     mirror       {-type pfet_g5v0d10v5 -w 0.42 -l 0.59 -nf 16 -ratio 3:4 -placement centroid}
+    mr_nvt_w042_l062_nf16_r3to4_ring   mirror       {-type nfet_03v3_nvt -w 0.42 -l 0.62 -nf 16 -ratio 3:4 -guard 1}
+    mr_n5v_w042_l065_nf16_r3to4_cc     mirror       {-type nfet_g5v0d10v5 -w 0.42 -l 0.65 -nf 16 -ratio 3:4 -placement centroid}
+    mr_p5v_w042_l068_nf16_r3to4        mirror       {-type pfet_g5v0d10v5 -w 0.42 -l 0.68 -nf 16 -ratio 3:4}
+    mr_nvt_w042_l071_nf16_r3to4_cc_ring mirror       {-type nfet_03v3_nvt -w 0.42 -l 0.71 -nf 16 -ratio 3:4 -placement centroid -guard 1}
+    mr_n5v_w042_l074_nf16_r3to4        mirror       {-type nfet_g5v0d10v5 -w 0.42 -l 0.74 -nf 16 -ratio 3:4}
+    mr_p5v_w042_l077_nf16_r3to4_cc     mirror       {-type pfet_g5v0d10v5 -w 0.42 -l 0.77 -nf 16 -ratio 3:4 -placement centroid}
+    mr_nvt_w042_l080_nf16_r3to4_ring   mirror       {-type nfet_03v3_nvt -w 0.42 -l 0.8 -nf 16 -ratio 3:4 -guard 1}
+    mr_n5v_w042_l083_nf16_r3to4_cc     mirror       {-type nfet_g5v0d10v5 -w 0.42 -l 0.83 -nf 16 -ratio 3:4 -placement centroid}
+    mr_p5v_w042_l086_nf16_r3to4        mirror       {-type pfet_g5v0d10v5 -w 0.42 -l 0.86 -nf 16 -ratio 3:4}
+    mr_nvt_w042_l089_nf16_r3to4_cc_ring mirror       {-type nfet_03v3_nvt -w 0.42 -l 0.89 -nf 16 -ratio 3:4 -placement centroid -guard 1}
+    cp_n5v_w042_l053_nf26_abba         cc_pair      {-type nfet_g5v0d10v5 -w 0.42 -l 0.53 -nf 26 -pattern abba}
+    cp_p5v_w042_l056_nf26_abba         cc_pair      {-type pfet_g5v0d10v5 -w 0.42 -l 0.56 -nf 26 -pattern abba}
+    cp_nvt_w042_l059_nf26_abba         cc_pair      {-type nfet_03v3_nvt -w 0.42 -l 0.59 -nf 26 -pattern abba}
+    cp_n5v_w042_l062_nf26_abba         cc_pair      {-type nfet_g5v0d10v5 -w 0.42 -l 0.62 -nf 26 -pattern abba}
+    cp_p5v_w042_l065_nf26_abba         cc_pair      {-type pfet_g5v0d10v5 -w 0.42 -l 0.65 -nf 26 -pattern abba}
+    cp_nvt_w042_l068_nf26_abba         cc_pair      {-type nfet_03v3_nvt -w 0.42 -l 0.68 -nf 26 -pattern abba}
+    cp_n5v_w042_l071_nf26_abba         cc_pair      {-type nfet_g5v0d10v5 -w 0.42 -l 0.71 -nf 26 -pattern abba}
+    cp_p5v_w042_l074_nf26_abba         cc_pair      {-type pfet_g5v0d10v5 -w 0.42 -l 0.74 -nf 26 -pattern abba}
+    cp_nvt_w042_l077_nf26_abba         cc_pair      {-type nfet_03v3_nvt -w 0.42 -l 0.77 -nf 26 -pattern abba}
+    cp_n5v_w042_l080_nf26_abba         cc_pair      {-type nfet_g5v0d10v5 -w 0.42 -l 0.8 -nf 26 -pattern abba}
+    cp_p5v_w042_l083_nf26_abba         cc_pair      {-type pfet_g5v0d10v5 -w 0.42 -l 0.83 -nf 26 -pattern abba}
+    cp_nvt_w042_l086_nf26_abba         cc_pair      {-type nfet_03v3_nvt -w 0.42 -l 0.86 -nf 26 -pattern abba}
+    cp_n5v_w042_l089_nf26_abba         cc_pair      {-type nfet_g5v0d10v5 -w 0.42 -l 0.89 -nf 26 -pattern abba}
+}
+
+# the configuration that signs off a cell: the bench cells in primitives,
+# the rest by generator family
+proc sweep_configuration {cell generator} {
+    set references {sw_n5v_w6_l050_nf8_c2 sw_p5v_w10_l050_nf8_c4 mr_n5v_w5_l5_nf2_r3to4_cc cp_n5v_w8_l2_nf2_abba}
+    set families {
+        mos          transistors
+        guard_ring   transistors
+        switch_array switches
+        mirror       matched
+        cc_pair      matched
+        mimcap       passives
+        xres         passives
+    }
+    if {$cell in $references} {
+        return primitives
+    }
+    if {![dict exists $families $generator]} {
+        error "no configuration signs off $generator cells"
+    }
+    return [dict get $families $generator]
+}

@@ -354,22 +354,35 @@ harness::case "every sweep cell's lines stay within its model bins" {
     }
 }
 
-# sweep and signoff list the same cells
-harness::case "sweep and primitives.toml name the same cells" {
+# sweep and signoff list the same cells, each in its own configuration
+foreach config {primitives transistors switches matched passives} {
+    harness::case "sweep and $config.toml name the same cells" {
+        source [file join $root primitives sweep.tcl]
+        set swept {}
+        foreach {cell generator options} $sweep {
+            if {[sweep_configuration $cell $generator] eq $config} {
+                lappend swept $cell
+            }
+        }
+        set toml [read_text [file join $root signoff $config.toml]]
+        if {![regexp {cells = \[([^\]]*)\]} $toml all listed]} {
+            error "no cells list in $config.toml"
+        }
+        set signed {}
+        foreach {all cell} [regexp -all -inline {"([^"]+)"} $listed] {
+            lappend signed $cell
+        }
+        if {$swept eq ""} {
+            error "the sweep has no $config cell"
+        }
+        harness::equal [lsort $swept] [lsort $signed]
+    }
+}
+harness::case "the sweep's bench cells go to primitives and an unknown generator is refused" {
     source [file join $root primitives sweep.tcl]
-    set swept {}
-    foreach {cell generator options} $sweep {
-        lappend swept $cell
-    }
-    set toml [read_text [file join $root signoff primitives.toml]]
-    if {![regexp {cells = \[([^\]]*)\]} $toml all listed]} {
-        error "no cells list in primitives.toml"
-    }
-    set signed {}
-    foreach {all cell} [regexp -all -inline {"([^"]+)"} $listed] {
-        lappend signed $cell
-    }
-    harness::equal [lsort $swept] [lsort $signed]
+    harness::equal primitives [sweep_configuration sw_n5v_w6_l050_nf8_c2 switch_array]
+    harness::equal switches [sweep_configuration sw_n5v_w2_l050_nf2_c1 switch_array]
+    harness::refused {no configuration signs off nokit cells} {sweep_configuration t_cell nokit}
 }
 
 exit [harness::finish]

@@ -195,6 +195,71 @@ harness::case "PMOS mirror in a ring sits in an n-well" {
     }
     harness::equal 20 [gates t_pmirror mvpmos]
 }
+# poly contacts of the saved layout, grouped by row: the gaps between
+# neighbours and the widths of the two at the row's ends, in nm
+proc contact_rows {cell} {
+    global output
+    set text [read_text [file join $output mag $cell.mag]]
+    set block [lindex [regexp -inline {<< polycont >>\n((rect [-\d ]+\n)+)} $text] 1]
+    if {$block eq ""} {
+        error "$cell has no poly contact"
+    }
+    set rows {}
+    foreach {- x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $block] {
+        dict lappend rows $y1 [list [expr {5 * $x1}] [expr {5 * $x2}]]
+    }
+    set result {}
+    dict for {y boxes} $rows {
+        set boxes [lsort -integer -index 0 $boxes]
+        set gaps {}
+        foreach left [lrange $boxes 0 end-1] right [lrange $boxes 1 end] {
+            lappend gaps [expr {[lindex $right 0] - [lindex $left 1]}]
+        }
+        set ends [list [expr {[lindex $boxes 0 1] - [lindex $boxes 0 0]}] \
+                       [expr {[lindex $boxes end 1] - [lindex $boxes end 0]}]]
+        lappend result [dict create gaps $gaps ends $ends]
+    }
+    return $result
+}
+
+# Magic grows the nitride cut 0.1 um around each cut, and a cut may sit at
+# the edge of its contact, so 0.47 um between contacts keeps npc.2
+foreach {type l nf ratio placement} {
+    nfet_g5v0d10v5 0.77  100 1:1 interdigitated
+    nfet_g5v0d10v5 0.75  12  1:1 interdigitated
+    nfet_g5v0d10v5 0.705 28  3:4 centroid
+    pfet_g5v0d10v5 0.685 16  4:3 interdigitated
+    nfet_03v3_nvt  0.655 100 1:1 interdigitated
+    nfet_g5v0d10v5 0.5   2   1:1 interdigitated
+    pfet_g5v0d10v5 20    2   3:4 centroid
+} {
+    harness::case "mirror dummies at -l $l with [expr {$nf * [::tcl::mathop::+ {*}[split $ratio :]]}] fingers have one cut 0.47 um clear" {
+        arotile::mirror t_npc -type $type -w 0.42 -l $l -nf $nf -ratio $ratio -placement $placement
+        foreach row [contact_rows t_npc] {
+            harness::equal {170 170} [dict get $row ends]
+            harness::equal 2 [llength [dict get $row gaps]]
+            foreach gap [dict get $row gaps] {
+                if {$gap < 470} {
+                    error "poly contacts $gap nm apart"
+                }
+            }
+        }
+    }
+}
+foreach pattern {abba quad} {
+    harness::case "$pattern pair at -l 0.655 keeps its poly contacts 0.47 um apart" {
+        arotile::cc_pair t_npc -w 0.42 -l 0.655 -nf 26 -pattern $pattern
+        foreach row [contact_rows t_npc] {
+            harness::equal {170 170} [dict get $row ends]
+            foreach gap [dict get $row gaps] {
+                if {$gap < 470} {
+                    error "poly contacts $gap nm apart"
+                }
+            }
+        }
+    }
+}
+
 harness::case "centroid mirror has both branches' centres at the row's middle" {
     set plan [arotile::mirror_plan [arotile::mirror_check t_plan {-w 3 -l 3 -ratio 3:4 -placement centroid}]]
     set strip [lindex [dict get [lindex [dict get $plan rows] 0] strips] 0]

@@ -34,6 +34,7 @@ run_suite delta_v tclsh tests/delta_v.test.tcl
 run_suite sim_point tclsh tests/sim_point.test.tcl
 run_suite switch_bench tclsh tests/switch_bench.test.tcl
 run_suite matching_bench tclsh tests/matching_bench.test.tcl
+run_suite bench_decks tclsh tests/bench_decks.test.tcl
 run_suite passives tclsh tests/passives.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 

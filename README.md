@@ -14,25 +14,25 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make and the
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | builds the sweep and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the switch and matching benches and the tests of the native leakage study; the last line reads `N passed, N failed` |
+| `make` | builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/`, side by side |
+| `make test` | builds the sweep and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks and the tests of the passives and native leakage studies; the last line reads `N passed, N failed` |
 
-`signoff/primitives.toml` also plants eight faults of our own.
+The sweep is signed off in five configurations: `signoff/primitives.toml` holds the locked limits with the reference cells of the switch and matching benches, and `transistors`, `switches`, `matched` and `passives` hold the rest by generator family, each with rows of the project's own. `make build-NAME` draws one configuration's cells. `doc/reference.md` tables them. The configurations plant eight faults of our own, no_deep_nwell in two of them.
 
-| Fault | Planted bug | Must fail |
-|---|---|---|
-| `box_internal_units` | Magic's box is set in internal units, which leaves the magscale line out of every saved layout, so it reads back at twice its size | LVS |
-| `fingers_on_one_line` | a transistor's fingers are netlisted on one line with nf | the ngspice check of the PMOS sweep point |
-| `array_on_one_line` | a switch array is netlisted as one line of its whole width | the ngspice check of the 1200 um array |
-| `no_deep_nwell` | the deep n-well under an isolated p-well is left out, so the body joins the substrate ring GR | LVS |
-| `mirror_ratio_turned_round` | a mirror netlists each branch with the other branch's unit count, so 3:4 is written as 4:3 | LVS |
-| `pair_gates_swapped` | a pair labels its GA port on the GB track and GB on the GA track | LVS |
-| `mimcap_plates_swapped` | a capacitor's netlist line names the bottom plate first | LVS |
-| `xres_fold_joint_missing` | the last fold joint of a folded resistor is left out, so B is cut off from the rest | LVS |
+| Fault | Configuration | Planted bug | Must fail |
+|---|---|---|---|
+| `box_internal_units` | primitives | Magic's box is set in internal units, which leaves the magscale line out of every saved layout, so it reads back at twice its size | LVS |
+| `fingers_on_one_line` | transistors | a transistor's fingers are netlisted on one line with nf | the ngspice check of the PMOS sweep point |
+| `no_deep_nwell` | transistors, switches | the deep n-well under an isolated p-well is left out, so the body joins the substrate ring GR | LVS |
+| `array_on_one_line` | switches | a switch array is netlisted as one line of its whole width | the ngspice check of the 1200 um array |
+| `mirror_ratio_turned_round` | matched | a mirror netlists each branch with the other branch's unit count, so 3:4 is written as 4:3 | LVS |
+| `pair_gates_swapped` | matched | a pair labels its GA port on the GB track and GB on the GA track | LVS |
+| `mimcap_plates_swapped` | passives | a capacitor's netlist line names the bottom plate first | LVS |
+| `xres_fold_joint_missing` | passives | the last fold joint of a folded resistor is left out, so B is cut off from the rest | LVS |
 
 `.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs both commands and prints `signoff/pending`.
 
-Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of every configuration until the rows listed there are met.
+Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of the rectifier and the monitor until the rows listed there are met. The combined model library that signoff simulates drops the temperature coefficient of res_xhigh_po, so `signoff/pending` carries a 'tool:' row for it, and `tclsh studies/passives.tcl` prints every sweep resistor with the coefficient applied.
 
 ## Files
 
@@ -42,7 +42,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/reference.md` | the library's reference manual |
 | `primitives/` | the sweep and its build script |
 | `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, and the values of the resistor and capacitor cells |
-| `benches/` | ngspice decks that signoff runs at every corner |
+| `benches/` | ngspice decks that signoff runs at every corner: switch and matching for the locked rows, mos, bypass, matching_p and passives for the families' own rows |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
 | `signoff/` | the configurations, the locked limits and the pending list |

@@ -89,7 +89,7 @@ A unit holds `-nf` fingers around its own drain columns and shares its outer sou
 | 1:8 | OUT OUT OUT OUT IN OUT OUT OUT OUT |
 | 2:2 | OUT IN IN OUT |
 
-A dummy finger ends the row on each side. Its gate is tied to the outer source column beside it by local interconnect, so the dummy is shorted on every terminal and does not appear in the netlist (signoff's LVS drops shorted devices). Every contact column drops a metal 1 strap to a metal 2 track of its net under the row (S, IN and OUT, nearest first), and the gates of all units share one poly bar with a contact row, which rises to an IN track over the row. A metal 3 link left of the row joins the two IN tracks, which makes the reference diode-connected. A PMOS mirror sits in an n-well that the tap row or the n+ ring contacts.
+A dummy finger ends the row on each side. Its gate is tied to the outer source column beside it by local interconnect, so the dummy is shorted on every terminal and does not appear in the netlist (signoff's LVS drops shorted devices). The dummy's poly contact is a single cut at the outer end of its gate. Magic centres the cuts of each poly contact and grows the nitride poly cut 0.1 um around them, and it merges two nitride cuts only when they are less than 0.26 um apart. A dummy contact along its whole gate put its nitride cut 0.18 um plus both cuts' insets from that of the gate bar, and for some gate lengths and rows this fell between 0.26 and 0.27 um, which npc.2 refuses (L = 0.77 um in a row of 200 fingers, and L = 0.75 um in a row of 24). With the single cut the two contacts stand at least 0.61 um apart, so their nitride cuts keep more than 0.27 um at every length. Every contact column drops a metal 1 strap to a metal 2 track of its net under the row (S, IN and OUT, nearest first), and the gates of all units share one poly bar with a contact row, which rises to an IN track over the row. A metal 3 link left of the row joins the two IN tracks, which makes the reference diode-connected. A PMOS mirror sits in an n-well that the tap row or the n+ ring contacts.
 
 The netlist has one line per branch (XIN and XOUT), each a single device of the branch's whole width with nf left at 1, as for a switch array. A branch line may be at most 1000 um wide, and 100 um for nfet_03v3_nvt.
 
@@ -142,7 +142,17 @@ The body is cut into the fewest segments whose l is at most `-segment`. Their le
 
 The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 with the segment's l, which is what Magic extracts. Every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (1.474 MOhm against 1.431 MOhm, 3 % high, at 200 segments of 1 um in `tclsh studies/passives.tcl`), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the resistance by 15 % either way (575.6 and 425.5 kOhm for the 0.5 MOhm cell at ss_cold and ff_hot, against 500.6 kOhm at tt, in the same study).
 
-The model's temperature coefficient (tc1 of about −2.5e-3 per K) does not act in ngspice, because its body resistance depends on its own voltage, and ngspice applies no tc1 to such a resistor. At tt the simulated 0.5 MOhm cell reads 500.58, 500.61 and 500.52 kOhm at −40 °C, 27 °C and 85 °C in `tclsh studies/passives.tcl`, where the model states about +16 % and −14 %. A bias current set by this resistor is therefore simulated too flat over temperature, and the bias work must allow for it.
+The combined kit, which signoff and the benches include, gives the body of res_xhigh_po no temperature coefficient in ngspice. The body's value is an expression of its own terminal voltages, and ngspice reads tc1 and tc2 of such a resistor only from the instance line, so the coefficients on its `.model resbody` card are dropped. The heads, whose value is a plain parameter, keep those of their card. A 0.35 um by 87.5 um line at tt and 10 mV reads 645.18, 645.18 and 645.17 kOhm at −40 °C, 27 °C and 85 °C in the combined kit, and 555.9, 500.6 and 462.5 kOhm in the kit's older `libs.tech/ngspice` library, which places tc1 = −1.47e-3 and tc2 = 2.7e-6 on the body's instance line (both from `tclsh studies/passives.tcl`). The two libraries also differ at 27 °C, because the combined model divides the sheet resistance by the effective width and the older one by the drawn width.
+
+The two libraries do not agree on the coefficient either. The combined card writes the body's tc1 as −1.47e-3 − 5e-7 × rs, which is −2.47e-3 at the nominal 2 kOhm sheet, while the older card scales the second term by the sheet's variation (zero at nominal). The same study therefore applies both values from the card's 25 °C to the tt value of every sweep resistor, with tc2 = 2.7e-6 on the body and tc1 = −4.3e-4 and tc2 = −1.3e-5 on the heads. The heads are taken from the card's formula, and the body is the rest of the simulated value. For the 0.5 MOhm cell the study gives:
+
+| tc1 of the body | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| none, as simulated | 500.58 kOhm | 500.61 kOhm | 500.52 kOhm |
+| −1.47e-3 | 554.0 kOhm | 499.1 kOhm | 461.3 kOhm |
+| −2.47e-3 | 586.4 kOhm | 498.1 kOhm | 431.4 kOhm |
+
+Note that the simulated value is the body at 25 °C, so the corrected value at 27 °C lies 0.3 % or 0.5 % below it. Signoff simulates neither coefficient, so every figure that depends on this resistor at ss_cold or ff_hot must hold with either coefficient applied. A bias current set by the resistor is simulated too flat over temperature, and the bias work must allow for it.
 
 The generic model takes any width, and Magic extracts a body of another width as sky130_fd_pr__res_xhigh_po with its w, but the kit characterises only its five widths, so the generator refuses the others. The least l of a line, 0.5 um, is that of the kit's Magic device generator. The longest segment and the most segments are bounds of the generator's own, which keep the largest cell near 17,800 um².
 
@@ -156,7 +166,19 @@ Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels 
 
 ## Sweep
 
-The sweep in `primitives/sweep.tcl` names every instance that is signed off, and `signoff/primitives.toml` lists the same cells. It holds each device type at its minimum and a typical length, with 1, 2 and 16 fingers, with a tap row and with a guard ring, and both ring types around devices of either kind. It also holds every generator at the edges of the range that it accepts, for each device type (the prefixes n5v, p5v and nvt):
+The sweep in `primitives/sweep.tcl` names every instance that is signed off. Its cells are signed off in five configurations, which `make signoff` runs side by side. Each lists exactly the cells that `sweep_configuration` in the sweep gives it (the library tests hold each list to the sweep), and `make build-NAME` draws only that configuration's cells, as its fault copies rebuild them.
+
+| Configuration | Cells | Benches and rows | Faults |
+|---|---|---|---|
+| `signoff/primitives.toml` | the two reference switch arrays, the reference mirror and pair | switch and matching, with the locked limits | box_internal_units |
+| `signoff/transistors.toml` | `arotile::mos` and `arotile::guard_ring` | mos | fingers_on_one_line, no_deep_nwell |
+| `signoff/switches.toml` | `arotile::switch_array` | bypass | array_on_one_line, no_deep_nwell |
+| `signoff/matched.toml` | `arotile::mirror` and `arotile::cc_pair` | matching_p | mirror_ratio_turned_round, pair_gates_swapped |
+| `signoff/passives.toml` | `arotile::mimcap` and `arotile::xres` | passives | mimcap_plates_swapped, xres_fold_joint_missing |
+
+A fault copy rebuilds and re-checks every cell of its configuration, whichever cell its patch touches, so the split keeps each copy to one family. no_deep_nwell changes the isolated p-well that both `arotile::mos` and `arotile::switch_array` draw, so it is planted in both families.
+
+The sweep holds each device type at its minimum and a typical length, with 1, 2 and 16 fingers, with a tap row and with a guard ring, and both ring types around devices of either kind. It also holds every generator at the edges of the range that it accepts, for each device type (the prefixes n5v, p5v and nvt):
 
 | Edge | Cell | Size |
 |---|---|---|
@@ -221,6 +243,20 @@ Resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), the 0.5 MOhm c
 
 The resistances and capacitances are those of the netlists at tt in `tclsh studies/passives.tcl`, and the extraction of each resistor gives the same value within 0.001 % there.
 
+Gate contacts are swept between the round lengths as well. Seven mirrors broke npc.2 before each dummy got a single contact cut (see Ratioed mirror), and each stays in the sweep:
+
+| Cell | Row |
+|---|---|
+| `mr_n5v_w042_l077_nf100_r1to1` | 200 fingers, interdigitated |
+| `mr_n5v_w042_l075_nf12_r1to1` | 24 fingers, interdigitated |
+| `mr_n5v_w2_l0705_nf28_r3to4_cc` | 196 fingers, centroid |
+| `mr_p5v_w042_l0685_nf16_r4to3_ring` | 112 fingers, interdigitated, in a ring |
+| `mr_p5v_w1_l0705_nf28_r4to3_cc_ring` | 196 fingers, centroid, in a ring |
+| `mr_nvt_w042_l0655_nf100_r1to1` | 200 fingers, interdigitated |
+| `mr_nvt_w084_l0685_nf16_r3to4_cc_ring` | 112 fingers, centroid, in a ring |
+
+Every generator that draws gate contacts is also swept at 13 gate lengths from 0.53 um to 0.89 um in steps of 0.03 um, in rows of more than a hundred fingers of 0.42 um, with the device type turning over n5v, p5v and nvt from one length to the next: `*_w042_l0NN_nf120` transistors (every second one in a ring), `sw_*_w042_l0NN_nf120_c1` arrays, `mr_*_w042_l0NN_nf16_r3to4` mirrors of 112 fingers in both placements (the native ones in a ring) and `cp_*_w042_l0NN_nf26_abba` pairs of 104 fingers, where NN is the length in hundredths of a micrometre. The transistor, the switch array and the pair draw no contact as close to another as the old dummy contact, and these cells show them clean at the same lengths.
+
 Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates at tt the 100 um and longest-gate cells of each device type and the 400-finger NMOS in its ring, so a model bin is known to exist at each of these edges.
 
 ## Switch bench
@@ -271,3 +307,20 @@ The size of the pair rests on the sigma over 300 seeds in `studies/matching.tcl`
 | `cp_n5v_w8_l2_nf2_abba` | 64 um² | 1.18 mV | 1.51 mV |
 
 A pair of 40 um², five times the paper's gate area, sits 4 % under the limit over 300 seeds, so about one set of 40 samples in three would miss it. The reference pair of 64 um² would miss it less than once in a hundred. The pair of 8 um by 1 um devices, measured earlier at 4.7 mV over 24 seeds, reads 4.26 mV over 300 seeds, and Pelgrom's scaling with gate area holds for these draws.
+
+## Family benches
+
+Each family configuration holds rows of the project's own on a bench of its own, run by signoff at tt, ss_cold and ff_hot on the extracted netlists. The limits are not part of the locked specification.
+
+| Bench | Cell | Figure | Row | Limit |
+|---|---|---|---|---|
+| `benches/mos.sp` | `n5v_w26p84_nf400_ring` | ron_w_n_kohm_um, on-resistance times 10736 um at Vgs = vdd and Vds = 50 mV | mos_n_ron_w | at most 4.5 kOhm um |
+| `benches/mos.sp` | `p5v_w26p84_nf400_ring` | ron_w_p_kohm_um, the same for the PMOS | mos_p_ron_w | at most 15.9 kOhm um |
+| `benches/bypass.sp` | `sw_nvt_w5_l090_nf5_c2_iso` | bypass_off_na, drain current with gate and isolated p-well at −0.8 V and the drain at vdd | bypass_off | at most 10 nA |
+| `benches/matching_p.sp` | `cp_p5v_w14_l2_nf2_abba` | pair_p_offset_mv without mismatch | pair_p_systematic_offset | within ±0.1 mV |
+| `benches/matching_p.sp` | `mr_p5v_w5_l5_nf2_r4to3_cc_ring` | ratio_p_error_pct at 100 nA, against 3/4 | mirror_p_ratio_error | at most 1 %, stretch |
+| `benches/matching_p.sp` | `cp_p5v_w14_l2_nf2_abba` | sigma of pair_p_offset_mv over 40 samples at tt | pair_p_offset_sigma | at most 1.65 mV, stretch |
+| `benches/passives.sp` | `xres_w069_sq230` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | comparator_resistor | 0.35 to 0.70 MOhm |
+| `benches/passives.sp` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
+
+The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistor). The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the four decks on stand-in cells and on the schematic netlists at tt.
