@@ -523,8 +523,8 @@ Every row that a finding adds to the project's own configuration stands in
      - CI cannot end within 60 minutes on a 2-core machine
      - serious
      - A machine of this project may have 2 cores. The primitives alone took
-       17.5 min on 8 cores, and the plan's 40 min of rectifier simulation on
-       2 cores left out the rectifier's DRC, LVS and extraction, its fault
+       17.5 min on 8 cores, and the architecture's 40 min of rectifier
+       simulation on 2 cores left out the rectifier's DRC, LVS and extraction, its fault
        copies that rebuild and re-extract it, the monitor and the CACE
        install.
      - The CI budget adds up every measured item on 2 cores. CI runs each
@@ -533,9 +533,9 @@ Every row that a finding adds to the project's own configuration stands in
        block's closing note gives the time of every item.
      - CI timed under two cores (taskset) at each review.
      - Partly in place. Finding 37 splits the primitives' sign-off into five
-       configurations that run side by side, and the closing note of that
-       repair gives each one's check times on 8 cores and on 2. The CACE
-       install and the blocks' items join the sum with parts 4 to 11.
+       configurations that run side by side, and gives CI's time on 8 cores
+       and on 2. The CACE install and the blocks' items join the sum with
+       parts 4 to 11.
    * - 30
      - The comparator probe's delay at ss_cold used typical bias currents
      - serious
@@ -673,4 +673,10 @@ Every row that a finding adds to the project's own configuration stands in
        ``make signoff`` runs them side by side.
      - CI time under two cores at every landing, with each configuration's
        check times.
-     - In place. The closing note of the repair gives the times.
+     - In place. ``.ci/run`` on a clean clone of bd9a3a7 with 170 sweep
+       cells ended in 1,102 s under ``taskset -c 0,1`` and 558 s on 8 cores.
+       On two cores the configurations took 135 s (primitives), 169 s
+       (passives), 581 s (matched), 828 s (switches) and 922 s
+       (transistors), run side by side, and ``make test`` about 170 s. The
+       slowest items were the DRC of the transistors (639 s) and the fault
+       copies of the switch arrays (490 s).

@@ -324,3 +324,17 @@ Each family configuration holds rows of the project's own on a bench of its own,
 | `benches/passives.sp` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
 
 The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistor). The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the four decks on stand-in cells and on the schematic netlists at tt.
+
+The figures of `.ci/run` on a clean clone of bd9a3a7 (build/signoff/NAME/spec/values.csv) are these:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mos_n_ron_w | 3.46 kOhm um | 2.91 kOhm um | 3.90 kOhm um |
+| mos_p_ron_w | 12.14 kOhm um | 11.31 kOhm um | 12.44 kOhm um |
+| bypass_off | 0.028 nA | 0.028 nA | 0.029 nA |
+| pair_p_systematic_offset | 1.5e-8 mV | −8.8e-9 mV | 1.2e-8 mV |
+| mirror_p_ratio_error | 0.42 % | 0.83 % | 1.28 % |
+| comparator_resistor | 0.500 MOhm | 0.575 MOhm | 0.425 MOhm |
+| comparator_capacitor | 0.211 pF | 0.238 pF | 0.185 pF |
+
+The sigma of pair_p_offset_mv over 40 samples at tt is 1.79 mV. Both PMOS stretch rows miss, so the 112 um² pair and the 4:3 mirror at 5 um by 5 um units are smaller than COMP2 needs. By Pelgrom's law the pair needs about 132 um², and the mirror's error at ff_hot moves COMP2's built-in offset by about 0.45 mV. Both misses stand in `signoff/pending` for the comparator work. The bypass figure is ngspice's gmin floor, so it says only that the array is off. With `option gmin=1e-18` added to the deck for one `signoff sim signoff/switches.toml bypass` run, which is not kept, the channel gives 1.3 pA at ff_hot. At Vgs = 0 with 0.1 V forward the array passes 10.97, 0.63 and 47.0 uA at tt, ss_cold and ff_hot in the same CI run (bypass_on_ua in build/signoff/switches/spec/bypass/CORNER/run.log). In `tests/bench_decks.test.tcl` the schematic netlists at tt give 3.464 and 12.139 kOhm um against the hand figures of 3.6 and 12.2, 0.5006 MOhm against 230 squares at 2177 Ohm, and 0.2000 pF against 2 fF/um² on the MIM area widened by 0.15 um each way.
