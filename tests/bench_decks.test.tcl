@@ -271,39 +271,9 @@ harness::case "passives: a missing vdd stops the run" {
     harness::stopped [run_deck passives missing_vdd "" [passive_cells {r 4e5} {c 0.3e-12}]] {vdd}
 }
 
-# reading figures
-proc logged {log} {
-    return [dict create status 0 log $log figures [read_figures $log {resistor_mohm capacitor_pf}]]
-}
-harness::case "a garbled, empty or missing figure fails" {
-    harness::refused {capacitor_pf reads 'nan'} {figure [logged "resistor_mohm = 0.5\ncapacitor_pf = nan\n"] capacitor_pf}
-    harness::refused {resistor_mohm reads '0.5.1'} {figure [logged "resistor_mohm = 0.5.1\n"] resistor_mohm}
-    harness::refused {resistor_mohm reads ''} {figure [logged "resistor_mohm = \n"] resistor_mohm}
-    harness::refused {no capacitor_pf in the log} {figure [logged "resistor_mohm = 0.5\n"] capacitor_pf}
-}
-harness::case "a figure printed twice fails" {
-    harness::refused {resistor_mohm is printed twice} {logged "resistor_mohm = 0.5\nresistor_mohm = 0.6\n"}
-}
-harness::case "a failed run gives no figure" {
-    set result [dict create status 1 log "resistor_mohm = 0.5\n" figures [dict create resistor_mohm 0.5]]
-    harness::refused {ngspice exited with 1} {figure $result resistor_mohm}
-}
-harness::case "no ngspice is refused" {
-    set saved $env(PATH)
-    set env(PATH) [file join $runs empty]
-    # auto_execok caches what it found, in either direction
-    auto_reset
-    set code [catch {
-        harness::refused {ngspice is not on PATH} {
-            run_deck passives no_ngspice $header [passive_cells {r 4e5} {c 0.3e-12}]
-        }
-    } message]
-    set env(PATH) $saved
-    auto_reset
-    if {$code} {
-        error $message
-    }
-}
+# the log is read by matching::simulate and matching::figure, and
+# tests/matching_bench.test.tcl holds their cases of a garbled, empty,
+# missing or doubled figure, a failed run and a missing ngspice
 
 # schematic netlists at tt
 proc schematic {args} {

@@ -378,6 +378,19 @@ foreach config {primitives transistors switches matched passives} {
         harness::equal [lsort $swept] [lsort $signed]
     }
 }
+harness::case "the build refuses an unknown or empty AROTILE_CONFIGS before it draws" {
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    foreach {configs pattern} {nokit {no configuration nokit} {} {AROTILE_CONFIGS is empty}} {
+        set status [catch {
+            exec env AROTILE_CONFIGS=$configs magic -dnull -noconsole -rcfile $rc \
+                [file join $root primitives build.tcl] </dev/null
+        } output]
+        harness::equal 1 $status
+        if {![regexp $pattern $output]} {
+            error "the build said: [lindex [split $output \n] end]"
+        }
+    }
+}
 harness::case "the sweep's bench cells go to primitives and an unknown generator is refused" {
     source [file join $root primitives sweep.tcl]
     harness::equal primitives [sweep_configuration sw_n5v_w6_l050_nf8_c2 switch_array]

@@ -89,7 +89,7 @@ A unit holds `-nf` fingers around its own drain columns and shares its outer sou
 | 1:8 | OUT OUT OUT OUT IN OUT OUT OUT OUT |
 | 2:2 | OUT IN IN OUT |
 
-A dummy finger ends the row on each side. Its gate is tied to the outer source column beside it by local interconnect, so the dummy is shorted on every terminal and does not appear in the netlist (signoff's LVS drops shorted devices). The dummy's poly contact is a single cut at the outer end of its gate. Magic centres the cuts of each poly contact and grows the nitride poly cut 0.1 um around them, and it merges two nitride cuts only when they are less than 0.26 um apart. A dummy contact along its whole gate put its nitride cut 0.18 um plus both cuts' insets from that of the gate bar, and for some gate lengths and rows this fell between 0.26 and 0.27 um, which npc.2 refuses (L = 0.77 um in a row of 200 fingers, and L = 0.75 um in a row of 24). With the single cut the two contacts stand at least 0.61 um apart, so their nitride cuts keep more than 0.27 um at every length. Every contact column drops a metal 1 strap to a metal 2 track of its net under the row (S, IN and OUT, nearest first), and the gates of all units share one poly bar with a contact row, which rises to an IN track over the row. A metal 3 link left of the row joins the two IN tracks, which makes the reference diode-connected. A PMOS mirror sits in an n-well that the tap row or the n+ ring contacts.
+A dummy finger ends the row on each side. Its gate is tied to the outer source column beside it by local interconnect, so the dummy is shorted on every terminal and does not appear in the netlist (signoff's LVS drops shorted devices). The dummy's poly contact is a single cut at the outer end of its gate. Magic centres the cuts of each poly contact and grows the nitride poly cut 0.1 um around them, and it merges two nitride cuts only when they are less than 0.26 um apart. A dummy contact along its whole gate put its nitride cut 0.18 um plus both cuts' insets from that of the gate bar, and for some gate lengths and rows this fell between 0.26 and 0.27 um, which npc.2 refuses (L = 0.77 um in a row of 200 fingers, and L = 0.75 um in a row of 24, in signoff's DRC of the seven mirrors of the Sweep section drawn before the change). With the single cut the two contacts stand at least 0.61 um apart, so their nitride cuts keep more than 0.27 um at every length. Every contact column drops a metal 1 strap to a metal 2 track of its net under the row (S, IN and OUT, nearest first), and the gates of all units share one poly bar with a contact row, which rises to an IN track over the row. A metal 3 link left of the row joins the two IN tracks, which makes the reference diode-connected. A PMOS mirror sits in an n-well that the tap row or the n+ ring contacts.
 
 The netlist has one line per branch (XIN and XOUT), each a single device of the branch's whole width with nf left at 1, as for a switch array. A branch line may be at most 1000 um wide, and 100 um for nfet_03v3_nvt.
 
