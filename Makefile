@@ -3,9 +3,23 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PRIMITIVES = primitives transistors switches matched passives
 CONFIGS = $(PRIMITIVES) rectifier monitor
 
-.PHONY: all tools build signoff test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
+# testbenches of each configuration, netlisted from xschem/tb_NAME.sch
+BENCHES_primitives = switch matching
+BENCHES_transistors = mos
+BENCHES_switches = bypass
+BENCHES_matched = matching_p
+BENCHES_passives = passives
+NETLIST = tclsh scripts/netlist.tcl build/benches
 
-all: signoff
+# CACE from the package registry, in a virtualenv of the project's own
+CACE_VERSION = 2.13.0
+CACE_VENV = build/cace-venv
+CACE = $(CACE_VENV)/bin/cace
+CACE_JOBS = $(shell nproc)
+
+.PHONY: all tools build signoff cace cace-full test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
+
+all: signoff cace
 
 tools:
 	@for tool in magic netgen ngspice klayout xschem tclsh signoff; do \
@@ -16,10 +30,12 @@ tools:
 
 build: tools
 	$(MAGIC) primitives/build.tcl </dev/null
+	$(NETLIST) $(foreach config,$(PRIMITIVES),$(BENCHES_$(config):%=xschem/tb_%.sch))
 
 # one configuration's cells, as its fault copies rebuild them
 $(addprefix build-,$(PRIMITIVES)): build-%: tools
 	AROTILE_CONFIGS=$* $(MAGIC) primitives/build.tcl </dev/null
+	$(NETLIST) $(BENCHES_$*:%=xschem/tb_%.sch)
 
 # the configurations run side by side; each prints its whole output when it
 # ends, and any that fails fails the target
@@ -33,6 +49,34 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	cat build/logs/signoff-$*.out; \
 	echo "signoff/$*.toml took $$(( $$(date +%s) - started )) s"; \
 	exit $$status
+
+# the typical point of each datasheet, then CACE against signoff's own
+# schematic figure there; the extracted cells come from signoff's extraction
+$(CACE_VENV)/installed-$(CACE_VERSION):
+	rm -rf $(CACE_VENV)
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --disable-pip-version-check cace==$(CACE_VERSION)
+	touch $@
+
+cace: build $(CACE_VENV)/installed-$(CACE_VERSION)
+	signoff extract signoff/primitives.toml
+	rm -rf build/cace/typical
+	$(CACE) cace/primitives.yaml -s schematic -p '*_typical*' -j $(CACE_JOBS) --no-progress-bar \
+		--run-path build/cace/typical
+	tclsh scripts/cace_agree.tcl build/cace/typical/RUN_* switch_typical tt ron_n_ohm ron_p_ohm
+	tclsh scripts/cace_agree.tcl build/cace/typical/RUN_* matching_typical tt ratio_error_pct
+
+# every point of each datasheet, made outside CI; doc/cace.md holds its
+# summary
+cace-full: build $(CACE_VENV)/installed-$(CACE_VERSION)
+	signoff extract signoff/primitives.toml
+	rm -rf build/cace/full
+	$(CACE) cace/primitives.yaml -s schematic -p switch switch_passives matching matching_passives \
+		-j $(CACE_JOBS) --no-progress-bar --run-path build/cace/full
+	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* switch tt ron_n_ohm ron_p_ohm
+	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* matching tt ratio_error_pct
+	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* switch_passives ss_cold ron_n_ohm ron_p_ohm
+	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* matching_passives ss_cold ratio_error_pct
 
 test: build
 	sh tests/run.sh

@@ -1,4 +1,5 @@
-# Cell start and output: build/mag/CELL.mag and build/spice/CELL.spice
+# Cell start and output: build/mag/CELL.mag, build/spice/CELL.spice and
+# build/xschem/CELL.sym
 
 namespace eval arotile {
     variable output build
@@ -66,6 +67,7 @@ proc arotile::finish_cell {cell generator options ports lines body_port body_kin
     }
     puts $channel ".ends"
     close $channel
+    arotile::symbol::write $cell [file join $output spice $cell.spice] [file join $output xschem]
 
     set cells($cell) [dict create generator $generator ports $ports lines $lines \
         pins $arotile::draw::pins extent $arotile::draw::extent \

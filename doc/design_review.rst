@@ -18,7 +18,8 @@ an xschem symbol, made every bench an xschem testbench, ran CACE datasheets in
 CI and named the resistor's missing temperature coefficient. Findings 35 to 37
 are faults found when the landed primitives were tried as a new user would
 try them, with sizes between the sweep's points and on a machine of two
-cores.
+cores. Findings 38 to 40 were found while the testbenches, the symbols and
+the CACE datasheet of the primitives were built.
 
 The figures of a finding are those of the review, worked by hand or simulated
 on the PDK models, unless the status names a run of this project.
@@ -27,9 +28,10 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status column gives the state of main after the repair of the mirror's
-row ends, the resistor's temperature coefficient and the CI time. A test that is not written yet names the part of the
-work order that brings it:
+The status column gives the state of main after the repair that brought the
+primitives' symbols, xschem testbenches, CACE datasheet and corner crossings.
+A test that is not written yet names the part of the work order that brings
+it:
 
 1. Library core: ``arotile::mos``, ``arotile::guard_ring``, the ΔV script,
    the primitive sweep, and CI with signoff.
@@ -503,9 +505,13 @@ Every row that a finding adds to the project's own configuration stands in
        the cell's symbol.
      - CACE and signoff agree within 1 % on one figure of each bench, at tt
        and at ss_cold.
-     - Not written yet. The switch and matching benches are still hand
-       written decks. Their xschem bodies, the primitives' symbols and
-       ``cace/primitives.yaml`` come with part 10, taken ahead of part 4.
+     - In place for the primitives. Every generator writes an xschem symbol
+       read back from its netlist, every bench is ``xschem/tb_NAME.sch``
+       netlisted by ``make build``, and ``cace/primitives.yaml`` wraps the
+       switch and matching bodies with ``xschem/primitives.sch`` as its
+       device under test. ``scripts/cace_agree.tcl`` holds CACE to signoff
+       within 1 % at tt in CI and at tt and ss_cold in ``make cace-full``
+       (``doc/cace_primitives.md``).
    * - 28
      - A layout fault voids every bench that probes an inner net
      - serious
@@ -534,8 +540,9 @@ Every row that a finding adds to the project's own configuration stands in
      - CI timed under two cores (taskset) at each review.
      - Partly in place. Finding 37 splits the primitives' sign-off into five
        configurations that run side by side, and gives CI's time on 8 cores
-       and on 2. The CACE install and the blocks' items join the sum with
-       parts 4 to 11.
+       and on 2. The CACE install and the typical points of the primitives'
+       datasheet are in CI and in its time. The blocks' items join the sum
+       with parts 4 to 11.
    * - 30
      - The comparator probe's delay at ss_cold used typical bias currents
      - serious
@@ -565,7 +572,11 @@ Every row that a finding adds to the project's own configuration stands in
        parameter files of the combined library as separate conditions, named
        as signoff's corners, so that the crossings turn each one on its own.
      - CACE against signoff at ss_cold on one figure.
-     - Not written yet, comes with part 10, taken ahead of part 4.
+     - In place for the primitives. The templates take process, res and cap
+       as three conditions and load the same files as signoff. The kit has
+       a resistor and capacitor file for both nominal or for both at an
+       extreme only, so the datasheet runs nominal passives in one parameter
+       and the four extreme pairs in another (finding 38).
    * - 32
      - A registry outage passes quietly
      - minor
@@ -574,7 +585,10 @@ Every row that a finding adds to the project's own configuration stands in
      - A failed CACE install fails CI. The fallback serves a machine without
        CACE outside CI, and the README says so.
      - The CI log of a run without the registry.
-     - Not written yet, comes with part 10, taken ahead of part 4.
+     - In place. ``make cace`` installs CACE 2.13.0 into
+       ``build/cace-venv`` and fails when pip fails, and ``.ci/run`` fails
+       with it. The README names ``signoff sim`` as the fallback outside
+       CI.
    * - 33
      - The tool row has nothing failing under a signoff key
      - minor
@@ -680,3 +694,45 @@ Every row that a finding adds to the project's own configuration stands in
        (transistors), run side by side, and ``make test`` about 170 s. The
        slowest items were the DRC of the transistors (639 s) and the fault
        copies of the switch arrays (490 s).
+   * - 38
+     - The kit pairs a nominal resistor file only with a nominal capacitor
+       file
+     - minor
+     - The combined library has rescap files for both nominal and for the
+       four pairs of low and high, and none for one nominal with one
+       extreme. A CACE parameter that sweeps res and cap over low, nom and
+       high runs the full product, and 480 of its 1,080 points stopped on a
+       missing include.
+     - Each datasheet runs nominal passives in one parameter and res and
+       cap over low and high in another, so that no point names a file the
+       kit lacks.
+     - The full run of ``cace/primitives.yaml`` with every point simulated.
+     - In place in ``cace/primitives.yaml``.
+   * - 39
+     - A testbench named after an xschem device takes that device's pins
+     - minor
+     - xschem netlisted ``xschem/switch.sch`` with the header of its own
+       library's ``switch.sym`` (``**.subckt switch P M CP CM TABLE``). It
+       was only a comment, but a bench and a library symbol of one name
+       invite a wrong placement.
+     - Testbenches are named ``tb_NAME.sch``. signoff's bench names, which
+       the locked figures use, are unchanged.
+     - The netlisted decks read.
+     - In place.
+   * - 40
+     - The reference switch arrays missed their rows at the hot skewed
+       corners
+     - serious
+     - The first CACE run of the primitives gave 50.72 Ohm for the 96 um
+       NMOS array at fs and 85 C, and 50.07 Ohm for the 320 um PMOS array at
+       sf and 85 C, after extraction at vdd = 2.0 V, against 50 Ohm. The
+       specification's three corners miss these, and the NMOS array at ss
+       and 85 C had only 0.17 Ohm left.
+     - The reference arrays are 112 um (``sw_n5v_w7_l050_nf8_c2``) and
+       352 um (``sw_p5v_w11_l050_nf8_c4``). ``signoff/primitives.toml`` holds
+       the locked rows at ten crossings at vdd = 2.0 V as well. The 96 um
+       and 320 um arrays stay in the sweep as cells of
+       ``signoff/switches.toml``.
+     - The crossings in ``signoff/primitives.toml`` at every landing.
+     - In place. The worst figures are 44.4 Ohm (NMOS, fs at 85 C) and
+       46.8 Ohm (PMOS, sf at 85 C) in ``doc/cace_primitives.md``.

@@ -52,10 +52,12 @@ lappend sweep {*}{
 lappend sweep {*}{
     sw_n5v_w2_l050_nf2_c1         switch_array {-type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 2 -columns 1}
     sw_n5v_w6_l050_nf8_c2         switch_array {-type nfet_g5v0d10v5 -w 6 -l 0.5 -nf 8 -columns 2}
+    sw_n5v_w7_l050_nf8_c2         switch_array {-type nfet_g5v0d10v5 -w 7 -l 0.5 -nf 8 -columns 2}
     sw_n5v_w4_l050_nf4_c5         switch_array {-type nfet_g5v0d10v5 -w 4 -l 0.5 -nf 4 -columns 5}
     sw_p5v_w2_l050_nf2_c1         switch_array {-type pfet_g5v0d10v5 -w 2 -l 0.5 -nf 2 -columns 1}
     sw_p5v_w4_l050_nf4_c2         switch_array {-type pfet_g5v0d10v5 -w 4 -l 0.5 -nf 4 -columns 2}
     sw_p5v_w10_l050_nf8_c4        switch_array {-type pfet_g5v0d10v5 -w 10 -l 0.5 -nf 8 -columns 4}
+    sw_p5v_w11_l050_nf8_c4        switch_array {-type pfet_g5v0d10v5 -w 11 -l 0.5 -nf 8 -columns 4}
     sw_nvt_w2_l050_nf2_c1         switch_array {-type nfet_03v3_nvt -w 2 -l 0.5 -nf 2 -columns 1}
     sw_nvt_w5_l050_nf4_c2         switch_array {-type nfet_03v3_nvt -w 5 -l 0.5 -nf 4 -columns 2}
     sw_nvt_w2_l050_nf4_c4         switch_array {-type nfet_03v3_nvt -w 2 -l 0.5 -nf 4 -columns 4}
@@ -246,7 +248,7 @@ lappend sweep {*}{
 # the configuration that signs off a cell: the bench cells in primitives,
 # the rest by generator family
 proc sweep_configuration {cell generator} {
-    set references {sw_n5v_w6_l050_nf8_c2 sw_p5v_w10_l050_nf8_c4 mr_n5v_w5_l5_nf2_r3to4_cc cp_n5v_w8_l2_nf2_abba}
+    set references {sw_n5v_w7_l050_nf8_c2 sw_p5v_w11_l050_nf8_c4 mr_n5v_w5_l5_nf2_r3to4_cc cp_n5v_w8_l2_nf2_abba}
     set families {
         mos          transistors
         guard_ring   transistors

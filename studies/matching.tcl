@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Matching of the reference mirror and pair on their schematic netlists,
-# through benches/matching.sp. Run from the project root:
+# through the matching bench as make build netlists it. Run from the project
+# root after make build-primitives:
 #   tclsh studies/matching.tcl ?-netlists build/spice?
 
 namespace eval matching {
@@ -85,7 +86,7 @@ proc matching::header {corner {seed ""}} {
 # the bench without its title line, as signoff appends it
 proc matching::bench_body {} {
     variable root
-    set lines [split [read_text [file join $root benches matching.sp]] \n]
+    set lines [split [read_text [file join $root build benches tb_matching.spice]] \n]
     return [join [lrange $lines 1 end] \n]
 }
 

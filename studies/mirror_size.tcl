@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Ratio error of 3:4 NMOS mirrors of three unit sizes after extraction,
-# through the mirror half of benches/matching.sp. Run from the project root
+# through the mirror half of the matching bench. Run from the project root
 # after make build:
 #   tclsh studies/mirror_size.tcl
 
@@ -89,9 +89,9 @@ proc mirror_size::study {} {
 }
 
 proc mirror_size::read_reference {} {
-    set deck [matching::read_text [file join $matching::root benches matching.sp]]
+    set deck [matching::read_text [file join $matching::root build benches tb_matching.spice]]
     if {![regexp -line {^xmirror\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$} $deck -> reference]} {
-        error "benches/matching.sp has no xmirror line"
+        error "build/benches/tb_matching.spice has no xmirror line"
     }
     return $reference
 }

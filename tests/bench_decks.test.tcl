@@ -19,11 +19,12 @@ foreach name {read_text read_figures figure} {
     interp alias {} $name {} matching::$name
 }
 
-# a deck without its title line under a header of our own, as signoff runs
-# it; returns the exit status, the log and the figures
+# a netlisted deck without its title line (xschem's sch_path comment) under
+# a header of our own, as signoff runs it; returns the exit status, the log
+# and the figures
 proc run_deck {deck run header cells} {
     global root runs figure_names
-    set lines [split [read_text [file join $root benches $deck.sp]] \n]
+    set lines [split [read_text [file join $root build benches tb_$deck.spice]] \n]
     return [matching::simulate [file join $runs $deck $run] "$deck bench test $run" $header $cells \
         [join [lrange $lines 1 end] \n] [dict get $figure_names $deck]]
 }

@@ -393,7 +393,8 @@ harness::case "the build refuses an unknown or empty AROTILE_CONFIGS before it d
 }
 harness::case "the sweep's bench cells go to primitives and an unknown generator is refused" {
     source [file join $root primitives sweep.tcl]
-    harness::equal primitives [sweep_configuration sw_n5v_w6_l050_nf8_c2 switch_array]
+    harness::equal primitives [sweep_configuration sw_n5v_w7_l050_nf8_c2 switch_array]
+    harness::equal switches [sweep_configuration sw_n5v_w6_l050_nf8_c2 switch_array]
     harness::equal switches [sweep_configuration sw_n5v_w2_l050_nf2_c1 switch_array]
     harness::refused {no configuration signs off nokit cells} {sweep_configuration t_cell nokit}
 }

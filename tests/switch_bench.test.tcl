@@ -1,11 +1,11 @@
 source [file join [file dirname [info script]] harness.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set bench [file join $root benches switch.sp]
-set nmos sw_n5v_w6_l050_nf8_c2
-set pmos sw_p5v_w10_l050_nf8_c4
-set nmos_um 96
-set pmos_um 320
+set bench [file join $root build benches tb_switch.spice]
+set nmos sw_n5v_w7_l050_nf8_c2
+set pmos sw_p5v_w11_l050_nf8_c4
+set nmos_um 112
+set pmos_um 352
 set hand_nfet_kohm_um 3.6
 set hand_pfet_kohm_um [expr {53.0 * 230 / 1000}]
 

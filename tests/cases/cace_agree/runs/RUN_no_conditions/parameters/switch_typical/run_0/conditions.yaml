@@ -1,0 +1,9 @@
+N: 0
+PDK: sky130A
+cap: nom
+filename: switch
+netlist: schematic
+process: tt
+res: nom
+temp: '27'
+vdd: '2.0'

@@ -6,16 +6,18 @@ The first block is the active voltage-doubling rectifier of the unbalanced-biase
 
 ## Library
 
-The primitives are generators of the Tcl package `arotile`: a multi-finger transistor, a switch array with body ties, guard rings and the isolated p-well, a ratioed mirror with dummies, a common-centroid pair, a MIM capacitor and a precision poly resistor, for nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Each writes a Magic layout and the netlist that the layout must match. The sweep in `primitives/sweep.tcl` holds every generator at its smallest size, at the sizes the rectifier needs and at the edges of the range that it accepts, and signoff holds every one of these cells to the kit's DRC, to LVS and to extraction. `doc/reference.md` is the library's reference manual, with every option, the sweep's edge cells and the figures of the switch and matching benches.
+The primitives are generators of the Tcl package `arotile`: a multi-finger transistor, a switch array with body ties, guard rings and the isolated p-well, a ratioed mirror with dummies, a common-centroid pair, a MIM capacitor and a precision poly resistor, for nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Each writes a Magic layout, the netlist that the layout must match and an xschem symbol whose pins are the netlist's ports, so that testbenches and block schematics place the same cells that the layouts hold. The sweep in `primitives/sweep.tcl` holds every generator at its smallest size, at the sizes the rectifier needs and at the edges of the range that it accepts, and signoff holds every one of these cells to the kit's DRC, to LVS and to extraction. `doc/reference.md` is the library's reference manual, with every option, the sweep's edge cells and the figures of the switch and matching benches.
 
 ## Commands
 
-The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make and the sign-off command `signoff`, with `PDK_ROOT` pointing at a folder that holds sky130A.
+The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make, Python 3 with venv and the sign-off command `signoff`, with `PDK_ROOT` pointing at a folder that holds sky130A. CACE 2.13.0 is installed from the package registry into `build/cace-venv` by `make` itself, and a failed install fails the command.
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout and netlist from source and runs `signoff run` on each configuration in `signoff/`, side by side |
+| `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
 | `make test` | builds the sweep and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks and the tests of the passives and native leakage studies; the last line reads `N passed, N failed` |
+
+The testbenches are xschem schematics, `xschem/tb_NAME.sch`, which the build netlists into the decks that signoff runs (`build/benches/tb_NAME.spice`); nobody edits a deck by hand. `cace/primitives.yaml` drives the switch and matching testbenches through CACE over five process files, both resistor and capacitor extremes, three temperatures and two supplies, on the schematic netlists and on signoff's extraction. `make cace-full` runs every point of it, which CI does not, and `doc/cace_primitives.md` holds the summary of that run. On a machine without CACE, `signoff sim` runs the same decks at signoff's corners with plain ngspice.
 
 The sweep is signed off in five configurations: `signoff/primitives.toml` holds the locked limits with the reference cells of the switch and matching benches, and `transistors`, `switches`, `matched` and `passives` hold the rest by generator family, each with rows of the project's own. `make build-NAME` draws one configuration's cells. `doc/reference.md` tables them. The configurations plant eight faults of our own, no_deep_nwell in two of them.
 
@@ -30,7 +32,7 @@ The sweep is signed off in five configurations: `signoff/primitives.toml` holds 
 | `mimcap_plates_swapped` | passives | a capacitor's netlist line names the bottom plate first | LVS |
 | `xres_fold_joint_missing` | passives | the last fold joint of a folded resistor is left out, so B is cut off from the rest | LVS |
 
-`.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs both commands and prints `signoff/pending`.
+`.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs `make test`, `make signoff` and `make cace`, and prints `signoff/pending`.
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of the rectifier and the monitor until the rows listed there are met. The combined model library that signoff simulates drops the temperature coefficient of res_xhigh_po, so `signoff/pending` carries a 'tool:' row for it, and `tclsh studies/passives.tcl` prints every sweep resistor with the coefficient applied.
 
@@ -42,9 +44,12 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/reference.md` | the library's reference manual |
 | `primitives/` | the sweep and its build script |
 | `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, and the values of the resistor and capacitor cells |
-| `benches/` | ngspice decks that signoff runs at every corner: switch and matching for the locked rows, mos, bypass, matching_p and passives for the families' own rows |
+| `xschem/` | the testbenches (switch and matching for the locked rows, mos, bypass, matching_p and passives for the families' own rows), CACE's device under test `primitives.sch` and the project's `xschemrc` |
+| `cace/` | the CACE datasheet of the primitives and its templates, which wrap the testbenches |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
+| `scripts/netlist.tcl` | netlists the testbenches, and fails on a missing symbol, an unlabelled pin or a deck without measurements |
+| `scripts/cace_agree.tcl` | compares CACE's figure of a bench with signoff's schematic figure at one of signoff's corners |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | test suites, our own inputs in `tests/cases/` |
 | `doc/design_review.rst` | the design review's findings and what covers each |

@@ -162,7 +162,11 @@ The body tap must reach every point of the diffusion within 14.5 um, so a tap ro
 
 ## Output and refusals
 
-Each generator writes `build/mag/CELL.mag` and `build/spice/CELL.spice`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
+Each generator writes `build/mag/CELL.mag`, `build/spice/CELL.spice` and `build/xschem/CELL.sym`, labels every port on metal in the top cell and records its generator and parameters as cell properties. A parameter outside the rules or the modelled range is refused with an error naming the parameter, its value and the allowed range, and nothing is written. The rule values are kept in `arotile/rules.tcl`, each with the kit rule it implements.
+
+## Symbols
+
+The symbol is read back from the netlist that the generator has just written, so its pins are the ports of the cell's `.subckt` line in the same order. The pins run down the left side from the symbol's origin on a 20-unit pitch, the first half of the ports (one more when their number is odd), and the rest down the right side from the same height. A testbench can therefore label a pin at a known offset from the instance. The symbol is a primitive whose instance line calls the cell's own subcircuit (`x1 D G S B sw_n5v_w7_l050_nf8_c2`), so a netlist that places it carries no copy of the cell, and signoff or CACE supply the cell's schematic or extracted netlist. The symbol step fails, and with it the generator, when the netlist is missing, holds no `.subckt` line or more than one, defines another cell, has no ports or a port twice, a port that xschem cannot name, or no single `.ends`. `tests/symbol.test.tcl` holds the pins to the ports for a cell of every generator and netlists a placed symbol through xschem.
 
 ## Sweep
 
@@ -189,7 +193,7 @@ The sweep holds each device type at its minimum and a typical length, with 1, 2 
 | most fingers on a tap row | `*_w042_l050_nf400` | 400 fingers of 0.42 um |
 | rings around the largest devices | `ring_n_around_n5v_nf400`, `ring_p_around_p5v_w100` | an n ring and a p ring |
 
-Switch arrays are swept with one, two and several columns of each device type, the two reference arrays of the switch bench (`sw_n5v_w6_l050_nf8_c2`, 96 um, and `sw_p5v_w10_l050_nf8_c4`, 320 um), a native bypass array of 50 um at L = 0.9 um in an isolated p-well (`sw_nvt_w5_l090_nf5_c2_iso`) and an array of 1200 um in two columns (`sw_n5v_w25_l050_nf24_c2`). Their edges are these:
+Switch arrays are swept with one, two and several columns of each device type, the two reference arrays of the switch bench (`sw_n5v_w7_l050_nf8_c2`, 112 um, and `sw_p5v_w11_l050_nf8_c4`, 352 um), the earlier reference arrays of 96 um and 320 um (`sw_n5v_w6_l050_nf8_c2`, `sw_p5v_w10_l050_nf8_c4`), a native bypass array of 50 um at L = 0.9 um in an isolated p-well (`sw_nvt_w5_l090_nf5_c2_iso`) and an array of 1200 um in two columns (`sw_n5v_w25_l050_nf24_c2`). Their edges are these:
 
 | Edge | Cell | Size |
 |---|---|---|
@@ -259,23 +263,21 @@ Every generator that draws gate contacts is also swept at 13 gate lengths from 0
 
 Every generator that joins the library brings its own edge cells. An edge cell that fails stays in the sweep and is listed in `signoff/pending` until the generator is mended, and the accepted range is not narrowed to hide it. `tests/sim_point.test.tcl` also simulates at tt the 100 um and longest-gate cells of each device type and the 400-finger NMOS in its ring, so a model bin is known to exist at each of these edges.
 
+## Testbenches
+
+Every testbench is an xschem schematic, `xschem/tb_NAME.sch`, that holds the cells under test as their symbols, the sources and the measurements in a code block, and no `.param` of its own. `make build` netlists each one with `scripts/netlist.tcl` into `build/benches/tb_NAME.spice`, which is the deck that signoff runs with its own models, corner, parameters and cells. The netlister fails on a missing symbol, a pin that no label reaches (xschem names such a net netN), a deck without a `.control` section or `.end`, and any xschem error, and `tests/netlist.test.tcl` holds each of these cases. The symbols of the sweep's cells are found through `xschem/xschemrc`, which adds `build/xschem` to the kit's library path.
+
+The same bodies run under CACE. `cace/primitives.yaml` wraps the switch and matching testbenches in templates (`cace/templates/switch.sch` and `matching.sch`) that load the combined library's transistor, resistor and capacitor files as three conditions (process, res and cap, as signoff names them), set temp and vdd, include the reference cells from `build/spice` or from signoff's extraction in `build/extracted` (condition netlist), include the testbench, and write CACE's data file. CACE's device under test is `xschem/primitives.sch`, which holds the four reference cells. `doc/cace_primitives.md` gives the full run and the corner crossings.
+
 ## Switch bench
 
-`benches/switch.sp` measures the on-resistance of the two reference arrays, which the locked rows switch_n_ron and switch_p_ron hold to at most 50 Ohm at every corner. The gate is driven to vdd (the NMOS gate at vdd, the PMOS gate at ground with source and body at vdd), 50 mV is set across the switch, and the figure is 50 mV over the drain current. signoff runs it on the extracted netlists of both arrays, which keep their wire resistance (`parasitics = "rc"`). A current under 1 uA stops the run with an error and no figure, so that a missing or open array cannot read as a number. `tests/switch_bench.test.tcl` runs the same deck on stand-in resistors and on the schematic netlists at tt.
+`xschem/tb_switch.sch` measures the on-resistance of the two reference arrays, `sw_n5v_w7_l050_nf8_c2` (112 um) and `sw_p5v_w11_l050_nf8_c4` (352 um), which the locked rows switch_n_ron and switch_p_ron hold to at most 50 Ohm. The gate is driven to vdd (the NMOS gate at vdd, the PMOS gate at ground with source and body at vdd), 50 mV is set across the switch, and the figure is 50 mV over the drain current. signoff runs it on the extracted netlists of both arrays, which keep their wire resistance (`parasitics = "rc"`). A current under 1 uA stops the run with an error and no figure, so that a missing or open array cannot read as a number. `tests/switch_bench.test.tcl` runs the same deck on stand-in resistors and on the schematic netlists at tt.
 
-The figures of `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of be312cf (build/signoff/primitives/spec/values.csv) are these:
-
-| Corner | ron_n_ohm | ron_p_ohm |
-|---|---|---|
-| tt | 39.4 | 41.6 |
-| ss_cold | 33.7 | 38.9 |
-| ff_hot | 43.7 | 42.7 |
-
-Both arrays are worst at ff_hot, 6.3 Ohm and 7.3 Ohm under the limit. At tt the NMOS array gives 3.78 kOhm um against the hand figure of 3.6 kOhm um, and its schematic netlist gives 3.46 kOhm um in `tests/switch_bench.test.tcl`. A first run of the same bench without wire resistance read 35.8 Ohm at tt, so the wiring adds about 3.6 Ohm there.
+`signoff/primitives.toml` holds the locked rows at ten corners more than the specification's three, all at vdd = 2.0 V: ss at 85 C (ss_hot), ff at -40 C (ff_cold), sf and fs at -40 C and 85 C, and ss and ff with the resistor and capacitor files turned against the transistors at both temperatures. The earlier reference arrays of 96 um and 320 um met the rows at tt, ss_cold and ff_hot but missed them at fs at 85 C (50.72 Ohm, NMOS) and sf at 85 C (50.07 Ohm, PMOS) in the first run of the CACE datasheet, so both arrays were widened by one micrometre a finger.
 
 ## Matching bench
 
-`benches/matching.sp` measures the reference mirror `mr_n5v_w5_l5_nf2_r3to4_cc` and the reference pair `cp_n5v_w8_l2_nf2_abba`, which the stretch rows mirror_ratio_error and pair_offset_sigma hold. The diode-connected input of the mirror takes 100 nA and its output is held at vdd/2. The figure ratio_error_pct is the absolute error of the output to input ratio against 4/3 in percent, at most 1 % at every corner without mismatch. Each device of the pair is diode-connected and takes 100 nA, with sources and body at ground. The figure pair_offset_mv is V(GA) − V(GB), and its sigma over 40 mismatch samples at tt must be at most 2.0 mV. Each current source has 1e15 Ohm beside it, so that an open branch still has an operating point. A failed operating point, a branch under 10 nA or a diode-connected node above vdd stops the run with an error and no figure.
+`xschem/tb_matching.sch` measures the reference mirror `mr_n5v_w5_l5_nf2_r3to4_cc` and the reference pair `cp_n5v_w8_l2_nf2_abba`, which the stretch rows mirror_ratio_error and pair_offset_sigma hold. The diode-connected input of the mirror takes 100 nA and its output is held at vdd/2. The figure ratio_error_pct is the absolute error of the output to input ratio against 4/3 in percent, at most 1 % at every corner without mismatch. Each device of the pair is diode-connected and takes 100 nA, with sources and body at ground. The figure pair_offset_mv is V(GA) − V(GB), and its sigma over 40 mismatch samples at tt must be at most 2.0 mV. Each current source has 1e15 Ohm beside it, so that an open branch still has an operating point. A failed operating point, a branch under 10 nA or a diode-connected node above vdd stops the run with an error and no figure.
 
 `tests/matching_bench.test.tcl` runs the same deck on stand-in cells of known ratio and offset, in both orders of the branches, and on the schematic netlists at tt with the seeds and `.spiceinit` that signoff uses. There the mirror is held to the error that one 10 um unit predicts from its currents at the two drain voltages (bench over prediction within 1/√2 to √2), and the pair to 1.66 mV, which is the 4.7 mV of a pair of 8 um by 1 um devices at 100 nA scaled by the square root of the gate area (0.65 to 1.28 of it, three standard errors of a 40-sample sigma either side of the 0.91 that 300 seeds give).
 
@@ -314,16 +316,16 @@ Each family configuration holds rows of the project's own on a bench of its own,
 
 | Bench | Cell | Figure | Row | Limit |
 |---|---|---|---|---|
-| `benches/mos.sp` | `n5v_w26p84_nf400_ring` | ron_w_n_kohm_um, on-resistance times 10736 um at Vgs = vdd and Vds = 50 mV | mos_n_ron_w | at most 4.5 kOhm um |
-| `benches/mos.sp` | `p5v_w26p84_nf400_ring` | ron_w_p_kohm_um, the same for the PMOS | mos_p_ron_w | at most 15.9 kOhm um |
-| `benches/bypass.sp` | `sw_nvt_w5_l090_nf5_c2_iso` | bypass_off_na, drain current with gate and isolated p-well at −0.8 V and the drain at vdd | bypass_off | at most 10 nA |
-| `benches/matching_p.sp` | `cp_p5v_w14_l2_nf2_abba` | pair_p_offset_mv without mismatch | pair_p_systematic_offset | within ±0.1 mV |
-| `benches/matching_p.sp` | `mr_p5v_w5_l5_nf2_r4to3_cc_ring` | ratio_p_error_pct at 100 nA, against 3/4 | mirror_p_ratio_error | at most 1 %, stretch |
-| `benches/matching_p.sp` | `cp_p5v_w14_l2_nf2_abba` | sigma of pair_p_offset_mv over 40 samples at tt | pair_p_offset_sigma | at most 1.65 mV, stretch |
-| `benches/passives.sp` | `xres_w069_sq230` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | comparator_resistor | 0.35 to 0.70 MOhm |
-| `benches/passives.sp` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
+| `xschem/tb_mos.sch` | `n5v_w26p84_nf400_ring` | ron_w_n_kohm_um, on-resistance times 10736 um at Vgs = vdd and Vds = 50 mV | mos_n_ron_w | at most 4.5 kOhm um |
+| `xschem/tb_mos.sch` | `p5v_w26p84_nf400_ring` | ron_w_p_kohm_um, the same for the PMOS | mos_p_ron_w | at most 15.9 kOhm um |
+| `xschem/tb_bypass.sch` | `sw_nvt_w5_l090_nf5_c2_iso` | bypass_off_na, drain current with gate and isolated p-well at −0.8 V and the drain at vdd | bypass_off | at most 10 nA |
+| `xschem/tb_matching_p.sch` | `cp_p5v_w14_l2_nf2_abba` | pair_p_offset_mv without mismatch | pair_p_systematic_offset | within ±0.1 mV |
+| `xschem/tb_matching_p.sch` | `mr_p5v_w5_l5_nf2_r4to3_cc_ring` | ratio_p_error_pct at 100 nA, against 3/4 | mirror_p_ratio_error | at most 1 %, stretch |
+| `xschem/tb_matching_p.sch` | `cp_p5v_w14_l2_nf2_abba` | sigma of pair_p_offset_mv over 40 samples at tt | pair_p_offset_sigma | at most 1.65 mV, stretch |
+| `xschem/tb_passives.sch` | `xres_w069_sq230` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | comparator_resistor | 0.35 to 0.70 MOhm |
+| `xschem/tb_passives.sch` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
 
-The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistor). The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the four decks on stand-in cells and on the schematic netlists at tt.
+The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistor). The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the four netlisted decks on stand-in cells and on the schematic netlists at tt.
 
 The figures of `.ci/run` on a clean clone of bd9a3a7 (build/signoff/NAME/spec/values.csv) are these:
 
