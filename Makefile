@@ -78,7 +78,7 @@ cace-full: build $(CACE_VENV)/installed-$(CACE_VERSION)
 	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* switch_passives ss_cold ron_n_ohm ron_p_ohm
 	tclsh scripts/cace_agree.tcl build/cace/full/RUN_* matching_passives ss_cold ratio_error_pct
 
-test: build
+test: build $(CACE_VENV)/installed-$(CACE_VERSION)
 	sh tests/run.sh
 
 clean:

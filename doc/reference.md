@@ -174,7 +174,7 @@ The sweep in `primitives/sweep.tcl` names every instance that is signed off. Its
 
 | Configuration | Cells | Benches and rows | Faults |
 |---|---|---|---|
-| `signoff/primitives.toml` | the two reference switch arrays, the reference mirror and pair | switch and matching, with the locked limits | box_internal_units |
+| `signoff/primitives.toml` | the two reference switch arrays, the reference mirror and pair | switch and matching, with the locked limits at the specification's three corners and ten crossings | box_internal_units |
 | `signoff/transistors.toml` | `arotile::mos` and `arotile::guard_ring` | mos | fingers_on_one_line, no_deep_nwell |
 | `signoff/switches.toml` | `arotile::switch_array` | bypass | array_on_one_line, no_deep_nwell |
 | `signoff/matched.toml` | `arotile::mirror` and `arotile::cc_pair` | matching_p | mirror_ratio_turned_round, pair_gates_swapped |
@@ -274,6 +274,22 @@ The same bodies run under CACE. `cace/primitives.yaml` wraps the switch and matc
 `xschem/tb_switch.sch` measures the on-resistance of the two reference arrays, `sw_n5v_w7_l050_nf8_c2` (112 um) and `sw_p5v_w11_l050_nf8_c4` (352 um), which the locked rows switch_n_ron and switch_p_ron hold to at most 50 Ohm. The gate is driven to vdd (the NMOS gate at vdd, the PMOS gate at ground with source and body at vdd), 50 mV is set across the switch, and the figure is 50 mV over the drain current. signoff runs it on the extracted netlists of both arrays, which keep their wire resistance (`parasitics = "rc"`). A current under 1 uA stops the run with an error and no figure, so that a missing or open array cannot read as a number. `tests/switch_bench.test.tcl` runs the same deck on stand-in resistors and on the schematic netlists at tt.
 
 `signoff/primitives.toml` holds the locked rows at ten corners more than the specification's three, all at vdd = 2.0 V: ss at 85 C (ss_hot), ff at -40 C (ff_cold), sf and fs at -40 C and 85 C, and ss and ff with the resistor and capacitor files turned against the transistors at both temperatures. The earlier reference arrays of 96 um and 320 um met the rows at tt, ss_cold and ff_hot but missed them at fs at 85 C (50.72 Ohm, NMOS) and sf at 85 C (50.07 Ohm, PMOS) in the first run of the CACE datasheet, so both arrays were widened by one micrometre a finger.
+
+The figures of `signoff run signoff/primitives.toml` inside `.ci/run` on a clean clone of c850197 (build/signoff/primitives/spec/values.csv) are these, in Ohm after extraction:
+
+| Corner | ron_n_ohm | ron_p_ohm |
+|---|---|---|
+| tt | 34.80 | 39.07 |
+| ss_cold | 30.03 | 36.62 |
+| ff_hot | 38.46 | 40.01 |
+| ss_hot | 43.70 | 46.20 |
+| ff_cold | 26.62 | 31.40 |
+| sf_cold | 26.45 | 37.49 |
+| sf_hot | 38.09 | 46.75 |
+| fs_cold | 30.46 | 30.94 |
+| fs_hot | 44.43 | 39.78 |
+
+The corners with the resistor and capacitor files turned give the same figures as the corners of the same transistors and temperature, because the arrays hold no resistor or capacitor. At tt the schematic netlists give 30.91 Ohm and 34.49 Ohm (3.46 and 12.14 kOhm um in `tests/switch_bench.test.tcl`), so the wiring adds 3.9 Ohm to the NMOS array and 4.6 Ohm to the PMOS array there.
 
 ## Matching bench
 
