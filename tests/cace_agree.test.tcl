@@ -13,17 +13,8 @@ proc runs {name} {
     file join $::cases runs $name parameters switch_typical
 }
 
-# runs the script as a command and returns its exit status and output
 proc run_script {args} {
-    set status [catch {exec [info nameofexecutable] scripts/cace_agree.tcl {*}$args 2>@1} output options]
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "the script could not be run: $output"
-    }
-    return [list [lindex $code 2] $output]
+    harness::run_script scripts/cace_agree.tcl {*}$args
 }
 
 # tolerance

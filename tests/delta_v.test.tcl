@@ -10,17 +10,8 @@ proc quote {text} {
     regsub -all {[][\\.*+?(){}^$|]} $text {\\&}
 }
 
-# runs the script as a command and returns its exit status and output
 proc run_script {args} {
-    set status [catch {exec [info nameofexecutable] scripts/delta_v.tcl {*}$args 2>@1} output options]
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "the script could not be run: $output"
-    }
-    return [list [lindex $code 2] $output]
+    harness::run_script scripts/delta_v.tcl {*}$args
 }
 
 proc expect_refused {pattern args} {

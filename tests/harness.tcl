@@ -55,6 +55,19 @@ proc harness::stopped {result pattern} {
     }
 }
 
+# runs a Tcl script as a command; returns its exit status and output
+proc harness::run_script {script args} {
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "$script could not be run: $output"
+    }
+    return [list [lindex $code 2] $output]
+}
+
 proc harness::finish {} {
     variable passed
     variable failed
