@@ -50,14 +50,15 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	echo "signoff/$*.toml took $$(( $$(date +%s) - started )) s"; \
 	exit $$status
 
-# the typical point of each datasheet, then CACE against signoff's own
-# schematic figure there; the extracted cells come from signoff's extraction
+# a failed install leaves no stamp, so the next make tries again
 $(CACE_VENV)/installed-$(CACE_VERSION):
 	rm -rf $(CACE_VENV)
 	python3 -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install --quiet --disable-pip-version-check cace==$(CACE_VERSION)
 	touch $@
 
+# the typical point of each datasheet, then CACE against signoff's own
+# schematic figure there; the extracted cells come from signoff's extraction
 cace: build $(CACE_VENV)/installed-$(CACE_VERSION)
 	signoff extract signoff/primitives.toml
 	rm -rf build/cace/typical
@@ -66,8 +67,8 @@ cace: build $(CACE_VENV)/installed-$(CACE_VERSION)
 	tclsh scripts/cace_agree.tcl build/cace/typical/RUN_* switch_typical tt ron_n_ohm ron_p_ohm
 	tclsh scripts/cace_agree.tcl build/cace/typical/RUN_* matching_typical tt ratio_error_pct
 
-# every point of each datasheet, made outside CI; doc/cace.md holds its
-# summary
+# every point of each datasheet, made outside CI; doc/cace_primitives.md
+# holds its summary
 cace-full: build $(CACE_VENV)/installed-$(CACE_VERSION)
 	signoff extract signoff/primitives.toml
 	rm -rf build/cace/full
