@@ -9,7 +9,11 @@ BENCHES_transistors = mos
 BENCHES_switches = bypass
 BENCHES_matched = matching_p
 BENCHES_passives = passives
+BENCHES_rectifier = offset comparator
 NETLIST = tclsh scripts/netlist.tcl build/benches
+
+# blocks drawn from the primitives, each with its xschem schematic
+BLOCKS = ubc_n ubc_p
 
 # CACE from the package registry, in a virtualenv of the project's own
 CACE_VERSION = 2.13.0
@@ -17,9 +21,9 @@ CACE_VENV = build/cace-venv
 CACE = $(CACE_VENV)/bin/cace
 CACE_JOBS = $(shell nproc)
 
-.PHONY: all tools build signoff cace cace-full test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
+.PHONY: all tools build signoff agree cace cace-full test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
 
-all: signoff cace
+all: signoff agree cace
 
 tools:
 	@for tool in magic netgen ngspice klayout xschem tclsh signoff; do \
@@ -30,7 +34,9 @@ tools:
 
 build: tools
 	$(MAGIC) primitives/build.tcl </dev/null
-	$(NETLIST) $(foreach config,$(PRIMITIVES),$(BENCHES_$(config):%=xschem/tb_%.sch))
+	$(MAGIC) design/build.tcl </dev/null
+	tclsh scripts/netlist.tcl -block build/spice $(BLOCKS:%=xschem/%.sch)
+	$(NETLIST) $(foreach config,$(PRIMITIVES) rectifier,$(BENCHES_$(config):%=xschem/tb_%.sch))
 
 # one configuration's cells, as its fault copies rebuild them
 $(addprefix build-,$(PRIMITIVES)): build-%: tools
@@ -49,6 +55,11 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	cat build/logs/signoff-$*.out; \
 	echo "signoff/$*.toml took $$(( $$(date +%s) - started )) s"; \
 	exit $$status
+
+# the comparators' offsets from signoff's 40 samples at tt against the
+# built-in offset of the paper's Equation 4 and the kit's mismatch
+agree:
+	tclsh scripts/offset_agree.tcl build/signoff/rectifier/spec/offset
 
 # a failed install leaves no stamp, so the next make tries again
 $(CACE_VENV)/installed-$(CACE_VERSION):

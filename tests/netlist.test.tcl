@@ -43,6 +43,47 @@ harness::case "a schematic that does not exist fails" {
     refused_bench absent {no schematic \S*absent.sch}
 }
 
+# blocks, in a folder of their own so that no bench deck is taken for one
+set blocks [file join $output blocks]
+file mkdir $blocks
+proc refused_block {name pattern {cells ""}} {
+    global cases blocks
+    set output $blocks
+    harness::refused $pattern [list netlist::block $output [file join $cases $name.sch] $cells]
+    if {[file exists [file join $output $name.spice]]} {
+        error "a refused block left $name.spice"
+    }
+}
+harness::case "a block netlists into its subcircuit followed by the cells it places" {
+    set netlist [netlist::block $blocks [file join $cases block_good.sch] [file join $root build spice]]
+    set text [netlist::read_text $netlist]
+    harness::equal {{.subckt block_good D G S} {.subckt n5v_w042_l050_nf1 D G S B}} \
+        [regexp -all -inline -line {^\.subckt .*$} $text]
+    harness::equal {xm1 D G S S n5v_w042_l050_nf1} [lindex [regexp -all -inline -line {^xm1 .*$} $text] 0]
+    harness::equal 0 [regexp -line {^\.end\s*$} $text]
+}
+harness::case "a block whose symbol has a pin that the schematic lacks fails" {
+    refused_block block_ports {the schematic's pins D G S differ from the symbol's D G S E} \
+        [file join $root build spice]
+}
+harness::case "a block with a device that is no placed cell fails" {
+    refused_block block_device {a device that is no placed cell: r1 D S 1k} [file join $root build spice]
+}
+harness::case "a block whose placed cell has no netlist fails and names it" {
+    refused_block block_good {no netlist \S*n5v_w042_l050_nf1.spice of the placed cell n5v_w042_l050_nf1} $cases
+}
+harness::case "a block without a symbol fails" {
+    refused_block good {no symbol \S*good.sym} [file join $root build spice]
+}
+harness::case "the command netlists a block with -block" {
+    set folder [file join $output block_command]
+    file mkdir $folder
+    file copy -force [file join $root build spice n5v_w042_l050_nf1.spice] $folder
+    exec tclsh [file join $root scripts netlist.tcl] -block $folder [file join $cases block_good.sch]
+    harness::equal 1 [regexp -line {^\.subckt block_good D G S$} \
+        [netlist::read_text [file join $folder block_good.spice]]]
+}
+
 # the command line
 harness::case "the command netlists a good bench and exits 0" {
     set folder [file join $output command]

@@ -30,6 +30,7 @@ run_suite library magic -dnull -noconsole -rcfile "$magicrc" tests/library.test.
 run_suite xres magic -dnull -noconsole -rcfile "$magicrc" tests/xres.test.tcl
 run_suite matched magic -dnull -noconsole -rcfile "$magicrc" tests/matched.test.tcl
 run_suite mimcap magic -dnull -noconsole -rcfile "$magicrc" tests/mimcap.test.tcl
+run_suite place magic -dnull -noconsole -rcfile "$magicrc" tests/place.test.tcl
 run_suite symbol magic -dnull -noconsole -rcfile "$magicrc" tests/symbol.test.tcl
 run_suite delta_v tclsh tests/delta_v.test.tcl
 run_suite sim_point tclsh tests/sim_point.test.tcl
@@ -40,6 +41,8 @@ run_suite passives tclsh tests/passives.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 run_suite cace_agree tclsh tests/cace_agree.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
+run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
+run_suite offset_agree tclsh tests/offset_agree.test.tcl
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,0 +1,16 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+
+# Magic ends a script that fails with status 0, so every error is caught here
+if {[catch {
+    package require arotile
+    arotile::set_output [file join $root build]
+    foreach block {ubc_n ubc_p} {
+        source [file join $root design $block.tcl]
+    }
+} message]} {
+    puts stderr "design/build.tcl: $message"
+    exit 1
+}
+puts "arotile: built blocks ubc_n and ubc_p"
+exit 0

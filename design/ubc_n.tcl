@@ -1,0 +1,237 @@
+namespace eval ubc_n {
+    # instance, cell, generator, options and the net of every pin
+    variable parts {
+        xpair cp_n5v_w4_l4_nf2_abba cc_pair {-type nfet_g5v0d10v5 -w 4 -l 4 -nf 2 -pattern abba}
+              {DA IBN2 GA IBN2 SA VS DB IBN1 GB IBN2 SB GND B GND}
+        xres  xres_w035_sq194       xres    {-w 0.35 -squares 194}
+              {A Y B F SUB GND}
+        xcap  mim_w10_l10           mimcap  {-w 10 -l 10}
+              {TOP IBN2 BOT F}
+        xm7   n5v_w1_l1_nf1         mos     {-type nfet_g5v0d10v5 -w 1 -l 1 -nf 1}
+              {D Y G IBN1 S GND B GND}
+        xm8   p5v_w2_l050_nf1       mos     {-type pfet_g5v0d10v5 -w 2 -l 0.5 -nf 1}
+              {D Y G IBN1 S VDD B VDD}
+        xm9   n5v_w2_l050_nf1       mos     {-type nfet_g5v0d10v5 -w 2 -l 0.5 -nf 1}
+              {D OUT G Y S GND B GND}
+        xm10  p5v_w4_l050_nf1       mos     {-type pfet_g5v0d10v5 -w 4 -l 0.5 -nf 1}
+              {D OUT G Y S VDD B VDD}
+    }
+    variable ports {VS OUT IBN1 IBN2 VDD GND}
+
+    # widths and spaces in nm
+    variable signal 400
+    variable output 600
+    variable apart 4000
+
+    # Magic merges the thick-oxide marker (HVI) across gaps under 0.69 um
+    # and leaves a notch at the corner where such a merge ends (hvi.2a), so
+    # the pair, the resistor's tap ring and the inverters stay well apart.
+    variable channel 1500
+
+    # The gate bars lie on the edges of the transistors' extents, so the
+    # PMOS row keeps this far off the NMOS row to clear the nitride cuts
+    # over the gate contacts (npc.2).
+    variable bars 500
+}
+
+proc ubc_n::box {name pin} {
+    return [lrange [arotile::place::pin $name $pin] 1 end]
+}
+
+# middle of a pin, or its x or y alone
+proc ubc_n::mid {name pin {axis xy}} {
+    lassign [arotile::place::centre $name $pin] x y
+    return [dict get [dict create xy [list $x $y] x $x y $y] $axis]
+}
+
+proc ubc_n::route {net layer width path {from {}} {to {}}} {
+    arotile::place::route $layer $width $path -net $net -from $from -to $to
+}
+
+proc ubc_n::port {name layer x1 y1 x2 y2} {
+    variable ports
+    arotile::place::port $name [expr {[lsearch -exact $ports $name] + 1}] $layer $x1 $y1 $x2 $y2
+}
+
+proc ubc_n::gate_centre {cell orientation} {
+    lassign [arotile::place::cell_pin $cell G $orientation] - x1 - x2
+    return [arotile::place::middle $x1 $x2]
+}
+
+# Inverters in columns from left, NMOS in a row at bottom and PMOS turned
+# over above them, each PMOS gate centred over its NMOS gate. Neighbouring
+# n-wells touch where the NMOS leave room and keep the thick-oxide well
+# spacing otherwise. Returns the y of the PMOS row.
+proc ubc_n::inverters {cells columns left bottom n_orientation p_orientation} {
+    variable bars
+    set p_row [expr {$bottom + $bars}]
+    foreach {n p} $columns {
+        set height [lindex [arotile::place::size [dict get $cells $n] $n_orientation] 1]
+        set p_row [expr {max($p_row, $bottom + $height + $bars)}]
+    }
+    set x $left
+    set n_right {}
+    foreach {n p} $columns {
+        set offset [expr {[gate_centre [dict get $cells $p] $p_orientation] -
+                          [gate_centre [dict get $cells $n] $n_orientation]}]
+        if {$n_right ne ""} {
+            set least [expr {$n_right + [arotile::rule mv_diff_space] - $offset}]
+            if {$x < $least} {
+                set x [expr {max($least, $x + [arotile::rule mv_nwell_space])}]
+            }
+        }
+        arotile::place::instance $p [dict get $cells $p] $x $p_row $p_orientation
+        arotile::place::instance $n [dict get $cells $n] [expr {$x + $offset}] $bottom $n_orientation
+        set x [lindex [arotile::place::extent $p] 2]
+        set n_right [lindex [arotile::place::extent $n] 2]
+    }
+    return $p_row
+}
+
+# x of the input stage's drain riser and of its gate's via stack. The
+# riser sits at the drain's end towards the output stage, where the metal 2
+# along the gap heads, and the via stack at the far end of the gate, so
+# that its metal 2 pad stays clear of both.
+proc ubc_n::drain_and_gate {name toward} {
+    variable signal
+    set half [expr {$signal / 2}]
+    lassign [box $name D] d_x1 - d_x2
+    lassign [box $name G] g_x1 - g_x2
+    if {$toward > [mid $name D x]} {
+        return [list [expr {$d_x2 - $half}] [expr {$g_x1 + $half}]]
+    }
+    return [list [expr {$d_x1 + $half}] [expr {$g_x2 - $half}]]
+}
+
+# supply of two PMOS: up from the lower tap to the height of the higher
+# one and across; returns the corner
+proc ubc_n::taps {net first second} {
+    variable signal
+    foreach name [list $first $second] {
+        route $net metal1 $signal [list [mid $name S] [list [mid $name S x] [mid $name B y]]] \
+            [list $name S] [list $name B]
+    }
+    if {[mid $first B y] > [mid $second B y]} {
+        lassign [list $first $second] second first
+    }
+    set corner [list [mid $first B x] [mid $second B y]]
+    route $net metal1 [arotile::ring_width] [list [mid $first B] $corner [mid $second B]] \
+        [list $first B] [list $second B]
+    return $corner
+}
+
+proc ubc_n::draw {} {
+    variable parts
+    variable signal
+    variable output
+    variable channel
+    variable apart
+    variable bars
+    set cells [dict create]
+    foreach {name cell generator options nets} $parts {
+        arotile::place::cell $cell $generator {*}$options
+        dict set cells $name $cell
+    }
+    arotile::place::begin ubc_n
+    set half [expr {$signal / 2}]
+
+    # The pair sits at the origin. Over it lie, from the left, the capacitor
+    # with its top plate's strap facing the pair, the resistor against the
+    # capacitor's top edge, and the inverters. The strap drops onto gate A
+    # at the column that ties the pair's drain and gate A. The only metal 3
+    # under the capacitor is the via pad of that drop, so the keep-out
+    # reaches down over the pair as far as the pad.
+    arotile::place::instance xpair [dict get $cells xpair] 0 0
+    lassign [arotile::place::extent xpair] - - - pair_top
+    set row [expr {$pair_top + $channel}]
+    set diode [expr {max([lindex [box xpair DA] 0], [lindex [box xpair GA] 0]) + 2 * $signal}]
+    lassign [arotile::place::cell_pin [dict get $cells xcap] TOP 90] - - - strap_right
+    arotile::place::instance xcap [dict get $cells xcap] [expr {$diode + 2 * $signal - $strap_right}] \
+        [expr {[mid xpair GA y] + [arotile::place::least_pad metal3] / 2}] 90
+    lassign [arotile::place::extent xcap] - - cap_right cap_top
+    set res_height [lindex [arotile::place::size [dict get $cells xres] 270] 1]
+    arotile::place::instance xres [dict get $cells xres] $cap_right [expr {$cap_top - $res_height}] 270
+    set res_right [lindex [arotile::place::extent xres] 2]
+    set p_row [inverters $cells {xm7 xm8 xm9 xm10} [expr {$res_right + $channel}] $row 0 v]
+
+    foreach {name cell generator options nets} $parts {
+        arotile::place::nets $name $nets
+    }
+
+    # ground: pair ring and its SB track, resistor ring, NMOS taps and sources
+    set rail [arotile::ring_width]
+    set rail_y [expr {$rail / 2}]
+    set x [expr {[lindex [box xpair SB] 0] + 2 * $signal}]
+    route GND metal3 $signal [list [list $x [mid xpair SB y]] [list $x $half]] {xpair SB} {xpair B}
+    lassign [box xres SUB] sub_x1 sub_y1 sub_x2
+    set x [arotile::place::middle $sub_x1 $sub_x2]
+    route GND metal1 $rail [list [list $x [expr {$sub_y1 + $rail_y}]] [list $x [expr {$pair_top - $rail_y}]]] \
+        {xres SUB}
+    foreach name {xm7 xm9} {
+        route GND metal1 $signal [list [mid $name S] [list [mid $name S x] [expr {$pair_top - $rail_y}]]] \
+            [list $name S]
+    }
+    lassign [box xpair B] - - ring_right
+    set x [expr {$ring_right - $apart / 2}]
+    port GND metal1 [expr {$x - $rail}] 0 [expr {$x + $rail}] $rail
+
+    # supply: PMOS taps and sources
+    lassign [taps VDD xm8 xm10] x y
+    port VDD metal1 [expr {$x - $rail}] [expr {$y - $rail_y}] [expr {$x + $rail}] [expr {$y + $rail_y}]
+
+    # inputs and the pair's source, brought down to the bottom edge
+    set port_top [expr {2 * $signal}]
+    foreach {pin net x} [list SA VS [expr {[lindex [box xpair SA] 0] + 2 * $signal}] \
+                              DA IBN2 $diode \
+                              DB IBN1 [expr {[lindex [box xpair DB] 2] - 2 * $signal}]] {
+        route $net metal3 $signal [list [list $x [mid xpair $pin y]] [list $x $half]] [list xpair $pin]
+        port $net metal3 [expr {$x - $half}] 0 [expr {$x + $half}] $port_top
+        dict set column $net $x
+    }
+
+    # IBN2: pair drain and both gates, and the capacitor's top plate
+    route IBN2 metal3 $signal [list [list $diode [mid xpair GA y]] [list $diode [mid xpair DA y]]] \
+        {xpair GA} {xpair DA}
+    set x [expr {[lindex [box xpair GB] 0] + 2 * $signal}]
+    route IBN2 metal3 $signal [list [list $x [mid xpair GB y]] [list $x [mid xpair GA y]]] {xpair GB} {xpair GA}
+    route IBN2 metal4 $signal [list [list $diode [mid xcap TOP y]] [list $diode [mid xpair GA y]]] \
+        {xcap TOP} {xpair GA}
+
+    # IBN1: pair drain B up through the pair and along the channel to the
+    # input stage's gates
+    set x [dict get $column IBN1]
+    set y [expr {$pair_top + $channel / 2}]
+    lassign [drain_and_gate xm7 [mid xm9 G x]] - gate
+    route IBN1 metal3 $signal [list [list $x [mid xpair DB y]] [list $x $y] [list $gate $y] \
+        [list $gate [mid xm7 G y]]] {xpair DB} {xm7 G}
+    route IBN1 metal1 $signal [list [mid xm7 G] [list [mid xm7 G x] [mid xm8 G y]]] {xm7 G} {xm8 G}
+
+    # F: resistor end B straight across to the capacitor's bottom plate
+    set x [expr {[lindex [box xcap BOT] 2] - $half}]
+    route F metal3 $signal [list [mid xres B] [list $x [mid xres B y]]] {xres B} {xcap BOT}
+
+    # Y: input stage's drains along the gap between the rows to the output
+    # stage's gates, and resistor end A over the input stage's PMOS
+    set gap [expr {$p_row - $bars / 2}]
+    lassign [drain_and_gate xm7 [mid xm9 G x]] x
+    set tie [mid xm9 G x]
+    route Y metal2 $signal [list [list $x [mid xm7 D y]] [list $x $gap] [list $tie $gap] metal1 [mid xm9 G]] \
+        {xm7 D} {xm9 G}
+    route Y metal2 $signal [list [list $x $gap] [list [mid xm8 D x] $gap] [mid xm8 D]] {} {xm8 D}
+    route Y metal1 $signal [list [mid xm9 G] [list $tie [mid xm10 G y]]] {xm9 G} {xm10 G}
+    route Y metal3 $signal [list [mid xres A] [list [mid xm8 D x] [mid xres A y]] [mid xm8 D]] {xres A} {xm8 D}
+
+    # OUT: output stage's drains, round the outer side
+    set x [expr {max([lindex [arotile::place::extent xm9] 2], [lindex [arotile::place::extent xm10] 2]) + $output}]
+    set low [mid xm9 D y]
+    set high [mid xm10 D y]
+    route OUT metal2 $output [list [mid xm9 D] [list $x $low] [list $x $high] [mid xm10 D]] {xm9 D} {xm10 D}
+    set half [expr {$output / 2}]
+    port OUT metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+
+    arotile::place::finish ubc_n design/ubc_n.tcl [lmap {name cell generator options nets} $parts {
+        list $name $cell $generator $options
+    }]
+}
+
+ubc_n::draw
