@@ -19,7 +19,8 @@ CI and named the resistor's missing temperature coefficient. Findings 35 to 37
 are faults found when the landed primitives were tried as a new user would
 try them, with sizes between the sweep's points and on a machine of two
 cores. Findings 38 to 40 were found while the testbenches, the symbols and
-the CACE datasheet of the primitives were built.
+the CACE datasheet of the primitives were built, and findings 41 to 43 while
+the comparators were designed.
 
 The figures of a finding are those of the review, worked by hand or simulated
 on the PDK models, unless the status names a run of this project.
@@ -104,19 +105,20 @@ Every row that a finding adds to the project's own configuration stands in
      - Offset bench with 40 samples at tt and at ss_cold, run before the
        conversion Monte Carlo. Stretch rows offset_n_3sigma and
        offset_p_3sigma.
-     - Partly in place. ``scripts/delta_v.tcl`` recomputes the built-in
-       offsets from Equation 4 of the unbalanced-biased comparator paper
-       (Section III.B), -10.5 mV and +8.5 mV at 27 C and about -8.1 mV and
-       +6.6 mV at -40 C. Its tests hold the 27 C values to the paper's
-       numbers and check the -40 C values. The reference NMOS pair of
-       ``arotile::cc_pair`` has 64 um2 of gate for each device, eight times
-       the paper's, and its Vgs spread at 100 nA after extraction is
-       1.33 mV over 40 samples in the ``matching`` bench (1.51 mV over 300
-       seeds on the schematic in ``studies/matching.tcl``). A pair of five
-       times the paper's gate area reads 1.92 mV over 300 seeds, too close
-       to 2.0 mV. The PMOS pair of the sweep has 112 um2, fourteen times
-       the paper's, and is not measured yet. The offset bench is not written
-       yet and comes with part 4.
+     - In place for the comparators. The offset bench of
+       ``signoff/rectifier.toml`` gives -10.87 mV and +6.77 mV of mean offset
+       with spreads of 1.01 mV and 1.17 mV over 40 samples at tt after
+       extraction (``.ci/run`` on a clean clone of 3f3922a), and -8.29 mV and
+       +6.19 mV with 1.01 mV and 1.20 mV over 40 samples at ss_cold
+       (``signoff sim signoff/rectifier.toml offset --corner ss_cold``, run
+       once). No sample changes sign, and the stretch rows offset_n_3sigma
+       and offset_p_3sigma are met at -7.83 mV and +3.25 mV. ``make agree``
+       holds the means to ``scripts/delta_v.tcl`` (-10.42 mV and +8.48 mV at
+       27 C) and the spreads to a hand calculation from the kit's mismatch
+       constants (0.93 mV and 1.12 mV), each within a ratio of 0.7 to 1.4.
+       The bias circuit, whose ratio mirrors add to the spread, is not built
+       yet, and the conversion Monte Carlo comes with the rectifier.
+       ``doc/comparators.md`` has the tables.
    * - 3
      - The quarter-width fault cannot fail PCE
      - serious
@@ -197,8 +199,12 @@ Every row that a finding adds to the project's own configuration stands in
        where headroom requires them.
      - Startup bench at ss_cold. Wake-up sweep of VDD for the bias at each
        corner.
-     - Not written yet. The wake-up sweep comes with part 5 and the startup
-       bench with part 7.
+     - Partly in place. The comparators wake at 0.84 V (COMP1) and 0.96 V
+       (COMP2) at ss_cold, 0.73 V and 0.79 V at tt and 0.64 V and 0.69 V at
+       ff_hot after extraction, fed by the bias law from ideal sources
+       (rows wake_n and wake_p of ``signoff/rectifier.toml``, ``.ci/run`` on
+       a clean clone of 3f3922a). The bias circuit and its own wake-up sweep
+       come with part 4 and the startup bench with part 7.
    * - 8
      - CI time does not close on 2 cores
      - serious
@@ -279,8 +285,12 @@ Every row that a finding adds to the project's own configuration stands in
        keeps the 50 kOhm case.
      - Wake-up sweep of VDD at each corner. Startup bench at every corner.
        cold_start_loaded measured.
-     - Not written yet. The wake-up sweeps come with parts 4 and 5, and the
-       startup bench and cold_start_loaded with part 7.
+     - Partly in place. The comparators' wake-up sweeps meet 1.0 V (COMP1)
+       and 1.05 V (COMP2) at ss_cold, 0.95 V at tt and 0.8 V at ff_hot
+       with the figures of finding 7, and every crossing of
+       ``studies/comparator_crossings.toml`` stays at or below 1.00 V. The
+       bias circuit's sweep comes with part 4, and the startup bench and
+       cold_start_loaded with part 7.
    * - 13
      - Body bias alone cannot turn MB2 off
      - serious
@@ -305,8 +315,11 @@ Every row that a finding adds to the project's own configuration stands in
        about 300 for its inputs and bias diodes. It is settled in one study
        together with finding 13.
      - VDD sweep of COMP2 alone at ss_cold. Startup bench.
-     - Not written yet. The COMP2 sweep comes with part 4 and the startup
-       bench with part 7.
+     - Partly in place. COMP2's input pair and its diode-connected device
+       are 600 um by 2 um (W/L = 300), and the VDD sweep of the comparator
+       bench gives 0.96 V at ss_cold after extraction, with the bias law's
+       currents from ideal sources (``.ci/run`` on a clean clone of
+       3f3922a). The startup bench comes with part 7.
    * - 15
      - A pump driven by one comparator starves MB2 during the start
      - serious
@@ -736,3 +749,56 @@ Every row that a finding adds to the project's own configuration stands in
      - The crossings in ``signoff/primitives.toml`` at every landing.
      - In place. The worst figures are 44.4 Ohm (NMOS, fs at 85 C) and
        46.8 Ohm (PMOS, sf at 85 C) in ``doc/cace_primitives.md``.
+   * - 41
+     - The paper's two input pairs halve the built-in offset
+     - serious
+     - Equation 4 of the unbalanced-biased comparator paper gives the offset
+       of one common-gate pair whose devices carry the two currents. The
+       two cross-connected pairs of its Figure 3 share the 3:4 imbalance
+       between two exponentials, so their push-pull first stage switches at
+       about half of it: -5.41 mV against -11.11 mV for a single
+       pair of the same 16 um by 4 um devices and currents at tt. The
+       spread budget of a quarter of the built-in offset would then be
+       missed by half.
+     - Each comparator has one common-gate pair: the diode-connected device
+       on one input and the other device on the other, biased at 3:4 (COMP1)
+       and 4:3 (COMP2).
+     - ``studies/comparator_topology.tcl``. ``make agree`` holds the mean
+       offsets to Equation 4 within a ratio of 0.7 to 1.4.
+     - In place. The means after extraction are 1.04 and 0.80 of Equation
+       4 at tt (``doc/comparators.md``).
+   * - 42
+     - COMP2 chattered after every turn-off
+     - serious
+     - With the feedback capacitor on the shared gate of COMP2's 600 um
+       input pair, each feedback edge most likely reached the first-stage
+       mirror through the drain-to-gate capacitance of the input device with
+       the opposite sign. After a step to the current zero the output fired
+       short pulses for
+       the whole 50 us window at tt, ss_cold and ff_hot (98 crossings in
+       20 us at tt), and a delay read at the first crossing still looked
+       valid.
+     - The feedback loop runs from the common-source stage through the
+       0.5 MOhm resistor and the 0.2 pF capacitor to the mirror input, a
+       low-impedance node that the input device does not couple back into.
+       The comparator bench stops the run when an output turns on again
+       before the window ends.
+     - Comparator bench at every corner and crossing.
+     - In place. No run of ``signoff/rectifier.toml`` or of
+       ``studies/comparator_crossings.toml`` stops on it.
+   * - 43
+     - Extraction made COMP2 miss its delay budget at ss_cold
+     - serious
+     - With 3 and 4 units of bias, COMP2's turn-off delay at ss_cold is
+       2.44 us on the schematic and 3.50 us after extraction, against 3 us
+       (``signoff sim signoff/rectifier.toml comparator --corner ss_cold``
+       on 3f3922a with the stand-in bias's COMP2 sources set back to 3 and
+       4 units). The wiring of the input
+       pair's gate line couples 55 fF to VS and 54 fF to the input device's
+       drain, so a step of VS is partly carried by the gate.
+     - COMP2 takes one and a half times COMP1's bias units (4.5 and 6 units
+       of IR / 5), 317 nA at tt, still within the 0.35 uA share of each
+       comparator.
+     - The delay_p row on the extracted netlist at every corner.
+     - In place. 2.35 us at ss_cold and 2.49 us at the slowest crossing
+       (ff at -40 C with high R and C).
