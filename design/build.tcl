@@ -5,6 +5,7 @@ lappend auto_path $root
 if {[catch {
     package require arotile
     arotile::set_output [file join $root build]
+    source [file join $root design common.tcl]
     foreach block {ubc_n ubc_p} {
         source [file join $root design $block.tcl]
     }

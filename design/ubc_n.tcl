@@ -18,106 +18,13 @@ namespace eval ubc_n {
     }
     variable ports {VS OUT IBN1 IBN2 VDD GND}
 
-    # widths and spaces in nm
-    variable signal 400
-    variable output 600
-    variable apart 4000
-
-    # Magic merges the thick-oxide marker (HVI) across gaps under 0.69 um
-    # and leaves a notch at the corner where such a merge ends (hvi.2a), so
-    # the pair, the resistor's tap ring and the inverters stay well apart.
-    variable channel 1500
-
-    # The gate bars lie on the edges of the transistors' extents, so the
-    # PMOS row keeps this far off the NMOS row to clear the nitride cuts
-    # over the gate contacts (npc.2).
-    variable bars 500
-}
-
-proc ubc_n::box {name pin} {
-    return [lrange [arotile::place::pin $name $pin] 1 end]
-}
-
-# middle of a pin, or its x or y alone
-proc ubc_n::mid {name pin {axis xy}} {
-    lassign [arotile::place::centre $name $pin] x y
-    return [dict get [dict create xy [list $x $y] x $x y $y] $axis]
-}
-
-proc ubc_n::route {net layer width path {from {}} {to {}}} {
-    arotile::place::route $layer $width $path -net $net -from $from -to $to
+    namespace import ::design::*
+    namespace upvar ::design signal signal output output apart apart channel channel bars bars
 }
 
 proc ubc_n::port {name layer x1 y1 x2 y2} {
     variable ports
-    arotile::place::port $name [expr {[lsearch -exact $ports $name] + 1}] $layer $x1 $y1 $x2 $y2
-}
-
-proc ubc_n::gate_centre {cell orientation} {
-    lassign [arotile::place::cell_pin $cell G $orientation] - x1 - x2
-    return [arotile::place::middle $x1 $x2]
-}
-
-# Inverters in columns from left, NMOS in a row at bottom and PMOS turned
-# over above them, each PMOS gate centred over its NMOS gate. Neighbouring
-# n-wells touch where the NMOS leave room and keep the thick-oxide well
-# spacing otherwise. Returns the y of the PMOS row.
-proc ubc_n::inverters {cells columns left bottom n_orientation p_orientation} {
-    variable bars
-    set p_row [expr {$bottom + $bars}]
-    foreach {n p} $columns {
-        set height [lindex [arotile::place::size [dict get $cells $n] $n_orientation] 1]
-        set p_row [expr {max($p_row, $bottom + $height + $bars)}]
-    }
-    set x $left
-    set n_right {}
-    foreach {n p} $columns {
-        set offset [expr {[gate_centre [dict get $cells $p] $p_orientation] -
-                          [gate_centre [dict get $cells $n] $n_orientation]}]
-        if {$n_right ne ""} {
-            set least [expr {$n_right + [arotile::rule mv_diff_space] - $offset}]
-            if {$x < $least} {
-                set x [expr {max($least, $x + [arotile::rule mv_nwell_space])}]
-            }
-        }
-        arotile::place::instance $p [dict get $cells $p] $x $p_row $p_orientation
-        arotile::place::instance $n [dict get $cells $n] [expr {$x + $offset}] $bottom $n_orientation
-        set x [lindex [arotile::place::extent $p] 2]
-        set n_right [lindex [arotile::place::extent $n] 2]
-    }
-    return $p_row
-}
-
-# x of the input stage's drain riser and of its gate's via stack. The
-# riser sits at the drain's end towards the output stage, where the metal 2
-# along the gap heads, and the via stack at the far end of the gate, so
-# that its metal 2 pad stays clear of both.
-proc ubc_n::drain_and_gate {name toward} {
-    variable signal
-    set half [expr {$signal / 2}]
-    lassign [box $name D] d_x1 - d_x2
-    lassign [box $name G] g_x1 - g_x2
-    if {$toward > [mid $name D x]} {
-        return [list [expr {$d_x2 - $half}] [expr {$g_x1 + $half}]]
-    }
-    return [list [expr {$d_x1 + $half}] [expr {$g_x2 - $half}]]
-}
-
-# supply of two PMOS: up from the lower tap to the height of the higher
-# one and across; returns the corner
-proc ubc_n::taps {net first second} {
-    variable signal
-    foreach name [list $first $second] {
-        route $net metal1 $signal [list [mid $name S] [list [mid $name S x] [mid $name B y]]] \
-            [list $name S] [list $name B]
-    }
-    if {[mid $first B y] > [mid $second B y]} {
-        lassign [list $first $second] second first
-    }
-    set corner [list [mid $first B x] [mid $second B y]]
-    route $net metal1 [arotile::ring_width] [list [mid $first B] $corner [mid $second B]] \
-        [list $first B] [list $second B]
-    return $corner
+    design::port $ports $name $layer $x1 $y1 $x2 $y2
 }
 
 proc ubc_n::draw {} {
