@@ -94,21 +94,10 @@ proc offset_agree::read_samples {folder} {
     return $values
 }
 
+# mean and sigma with n - 1, the sigma of the matching study
 proc offset_agree::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a standard deviation needs two values or more, got $count"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+    set sigma [matching::sigma $values]
+    return [list [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] $sigma]
 }
 
 # kit constants
