@@ -222,30 +222,20 @@ proc arotile::place::metal_index {layer} {
 # and the metal pads around it: the lower pad adds the enclosure in one
 # direction on every side, the upper one the upper metal's enclosure.
 proc arotile::place::via_sizes {lower} {
-    switch -- $lower {
-        metal1 {
-            set cut [arotile::rule via]
-            set painted [expr {$cut + 2 * [arotile::rule m1_via]}]
-            set low_pad [expr {$cut + 2 * [arotile::rule m1_via_end]}]
-            set high_pad [expr {$cut + 2 * [arotile::rule m2_via_end]}]
-            return [list via1 $painted $low_pad $high_pad]
-        }
-        metal2 {
-            set cut [arotile::rule via2]
-            set painted [expr {$cut + 2 * [arotile::rule m2_via2]}]
-            set low_pad [expr {$cut + 2 * [arotile::rule m2_via2_end]}]
-            set high_pad [expr {$cut + 2 * [arotile::rule m3_via2]}]
-            return [list via2 $painted $low_pad $high_pad]
-        }
-        metal3 {
-            set cut [arotile::rule via3]
-            set painted [expr {$cut + 2 * [arotile::rule m3_via3]}]
-            set low_pad [expr {$cut + 2 * [arotile::rule m3_via3_end]}]
-            set high_pad [expr {$cut + 2 * [arotile::rule m4_via3]}]
-            return [list via3 $painted $low_pad $high_pad]
-        }
+    # via layer, then the rules of its cut, of the lower metal's least
+    # enclosure and of the lower and upper pads' enclosures
+    set table {
+        metal1 {via1 via  m1_via  m1_via_end  m2_via_end}
+        metal2 {via2 via2 m2_via2 m2_via2_end m3_via2}
+        metal3 {via3 via3 m3_via3 m3_via3_end m4_via3}
     }
-    error "arotile: no via above $lower"
+    if {![dict exists $table $lower]} {
+        error "arotile: no via above $lower"
+    }
+    lassign [dict get $table $lower] layer cut enclosure low high
+    set cut [arotile::rule $cut]
+    return [list $layer [expr {$cut + 2 * [arotile::rule $enclosure]}] \
+        [expr {$cut + 2 * [arotile::rule $low]}] [expr {$cut + 2 * [arotile::rule $high]}]]
 }
 
 # Square via stack between two metals centred on x y; side widens the vias

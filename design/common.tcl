@@ -1,5 +1,5 @@
 namespace eval design {
-    namespace export box mid route gate_centre inverters drain_and_gate taps
+    namespace export box mid route gate_centre inverters drain_and_gate taps cells nets finish stage_link feedback
 
     # widths and spaces in nm
     variable signal 400
@@ -100,4 +100,47 @@ proc design::taps {net first second} {
     route $net metal1 [arotile::ring_width] [list [mid $first B] $corner [mid $second B]] \
         [list $first B] [list $second B]
     return $corner
+}
+
+# every part's cell, drawn once; returns the cell of each instance
+proc design::cells {parts} {
+    set cells [dict create]
+    foreach {name cell generator options nets} $parts {
+        arotile::place::cell $cell $generator {*}$options
+        dict set cells $name $cell
+    }
+    return $cells
+}
+
+proc design::nets {parts} {
+    foreach {name cell generator options nets} $parts {
+        arotile::place::nets $name $nets
+    }
+}
+
+proc design::finish {block parts} {
+    arotile::place::finish $block design/$block.tcl [lmap {name cell generator options nets} $parts {
+        list $name $cell $generator $options
+    }]
+}
+
+# Y: input stage's drains along the gap between the rows to the output
+# stage's gates
+proc design::stage_link {p_row} {
+    variable signal
+    variable bars
+    set gap [expr {$p_row - $bars / 2}]
+    lassign [drain_and_gate xm7 [mid xm9 G x]] x
+    set tie [mid xm9 G x]
+    route Y metal2 $signal [list [list $x [mid xm7 D y]] [list $x $gap] [list $tie $gap] metal1 [mid xm9 G]] \
+        {xm7 D} {xm9 G}
+    route Y metal2 $signal [list [list $x $gap] [list [mid xm8 D x] $gap] [mid xm8 D]] {} {xm8 D}
+    route Y metal1 $signal [list [mid xm9 G] [list $tie [mid xm10 G y]]] {xm9 G} {xm10 G}
+}
+
+# F: resistor end B straight across to the capacitor's bottom plate
+proc design::feedback {} {
+    variable signal
+    set x [expr {[lindex [box xcap BOT] 2] - $signal / 2}]
+    route F metal3 $signal [list [mid xres B] [list $x [mid xres B y]]] {xres B} {xcap BOT}
 }

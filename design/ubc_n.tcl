@@ -33,12 +33,7 @@ proc ubc_n::draw {} {
     variable output
     variable channel
     variable apart
-    variable bars
-    set cells [dict create]
-    foreach {name cell generator options nets} $parts {
-        arotile::place::cell $cell $generator {*}$options
-        dict set cells $name $cell
-    }
+    set cells [cells $parts]
     arotile::place::begin ubc_n
     set half [expr {$signal / 2}]
 
@@ -61,9 +56,7 @@ proc ubc_n::draw {} {
     set res_right [lindex [arotile::place::extent xres] 2]
     set p_row [inverters $cells {xm7 xm8 xm9 xm10} [expr {$res_right + $channel}] $row 0 v]
 
-    foreach {name cell generator options nets} $parts {
-        arotile::place::nets $name $nets
-    }
+    nets $parts
 
     # ground: pair ring and its SB track, resistor ring, NMOS taps and sources
     set rail [arotile::ring_width]
@@ -113,19 +106,10 @@ proc ubc_n::draw {} {
         [list $gate [mid xm7 G y]]] {xpair DB} {xm7 G}
     route IBN1 metal1 $signal [list [mid xm7 G] [list [mid xm7 G x] [mid xm8 G y]]] {xm7 G} {xm8 G}
 
-    # F: resistor end B straight across to the capacitor's bottom plate
-    set x [expr {[lindex [box xcap BOT] 2] - $half}]
-    route F metal3 $signal [list [mid xres B] [list $x [mid xres B y]]] {xres B} {xcap BOT}
+    feedback
 
-    # Y: input stage's drains along the gap between the rows to the output
-    # stage's gates, and resistor end A over the input stage's PMOS
-    set gap [expr {$p_row - $bars / 2}]
-    lassign [drain_and_gate xm7 [mid xm9 G x]] x
-    set tie [mid xm9 G x]
-    route Y metal2 $signal [list [list $x [mid xm7 D y]] [list $x $gap] [list $tie $gap] metal1 [mid xm9 G]] \
-        {xm7 D} {xm9 G}
-    route Y metal2 $signal [list [list $x $gap] [list [mid xm8 D x] $gap] [mid xm8 D]] {} {xm8 D}
-    route Y metal1 $signal [list [mid xm9 G] [list $tie [mid xm10 G y]]] {xm9 G} {xm10 G}
+    # Y, and resistor end A over the input stage's PMOS
+    stage_link $p_row
     route Y metal3 $signal [list [mid xres A] [list [mid xm8 D x] [mid xres A y]] [mid xm8 D]] {xres A} {xm8 D}
 
     # OUT: output stage's drains, round the outer side
@@ -136,9 +120,7 @@ proc ubc_n::draw {} {
     set half [expr {$output / 2}]
     port OUT metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
 
-    arotile::place::finish ubc_n design/ubc_n.tcl [lmap {name cell generator options nets} $parts {
-        list $name $cell $generator $options
-    }]
+    finish ubc_n $parts
 }
 
 ubc_n::draw

@@ -36,11 +36,7 @@ proc ubc_p::draw {} {
     variable channel
     variable apart
     variable bars
-    set cells [dict create]
-    foreach {name cell generator options nets} $parts {
-        arotile::place::cell $cell $generator {*}$options
-        dict set cells $name $cell
-    }
+    set cells [cells $parts]
     arotile::place::begin ubc_p
     set half [expr {$signal / 2}]
 
@@ -84,9 +80,7 @@ proc ubc_p::draw {} {
     # mirror turned over, so that its metal 3 link lies on the far side
     arotile::place::instance xmirror [dict get $cells xmirror] [expr {$inverter_right + $apart}] 0 h
 
-    foreach {name cell generator options nets} $parts {
-        arotile::place::nets $name $nets
-    }
+    nets $parts
 
     # ground: resistor ring, NMOS taps and sources, mirror tap row and source track
     set rail [arotile::ring_width]
@@ -129,9 +123,7 @@ proc ubc_p::draw {} {
     route A metal4 $signal [list [list $drop [mid xcap TOP y]] [list $drop [mid xpair DB y]]] \
         {xcap TOP} {xpair DB}
 
-    # F: resistor end B straight across to the capacitor's bottom plate
-    set x [expr {[lindex [box xcap BOT] 2] - $half}]
-    route F metal3 $signal [list [mid xres B] [list $x [mid xres B y]]] {xres B} {xcap BOT}
+    feedback
 
     # IBP2: mirror output to the input stage's gates, and down to the bottom edge
     set x [expr {[lindex [box xmirror OUT] 0] + 2 * $signal}]
@@ -143,15 +135,8 @@ proc ubc_p::draw {} {
     route IBP2 metal3 $signal [list [list $x $y] [list $x $half]]
     port IBP2 metal3 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {2 * $signal}]
 
-    # Y: input stage's drains along the gap between the rows to the output
-    # stage's gates, and resistor end A over the output stage's PMOS
-    set gap [expr {$p_row - $bars / 2}]
-    lassign [drain_and_gate xm7 [mid xm9 G x]] x
-    set tie [mid xm9 G x]
-    route Y metal2 $signal [list [list $x [mid xm7 D y]] [list $x $gap] [list $tie $gap] metal1 [mid xm9 G]] \
-        {xm7 D} {xm9 G}
-    route Y metal2 $signal [list [list $x $gap] [list [mid xm8 D x] $gap] [mid xm8 D]] {} {xm8 D}
-    route Y metal1 $signal [list [mid xm9 G] [list $tie [mid xm10 G y]]] {xm9 G} {xm10 G}
+    # Y, and resistor end A over the output stage's PMOS
+    stage_link $p_row
     route Y metal3 $signal [list [mid xres A] [list [mid xres A x] [mid xm8 D y]] [mid xm8 D]] {xres A} {xm8 D}
 
     # OUT: output stage's drains, round the outer side
@@ -162,9 +147,7 @@ proc ubc_p::draw {} {
     set half [expr {$output / 2}]
     port OUT metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
 
-    arotile::place::finish ubc_p design/ubc_p.tcl [lmap {name cell generator options nets} $parts {
-        list $name $cell $generator $options
-    }]
+    finish ubc_p $parts
 }
 
 ubc_p::draw

@@ -774,10 +774,9 @@ Every row that a finding adds to the project's own configuration stands in
        input pair, each feedback edge most likely reached the first-stage
        mirror through the drain-to-gate capacitance of the input device with
        the opposite sign. After a step to the current zero the output fired
-       short pulses for
-       the whole 50 us window at tt, ss_cold and ff_hot (98 crossings in
-       20 us at tt), and a delay read at the first crossing still looked
-       valid.
+       short pulses for the whole 50 us window at tt, ss_cold and ff_hot in
+       the comparator bench on the schematic of that version, which is not
+       kept, and a delay read at the first crossing still looked valid.
      - The feedback loop runs from the common-source stage through the
        0.5 MOhm resistor and the 0.2 pF capacitor to the mirror input, a
        low-impedance node that the input device does not couple back into.
@@ -793,9 +792,9 @@ Every row that a finding adds to the project's own configuration stands in
        2.44 us on the schematic and 3.50 us after extraction, against 3 us
        (``signoff sim signoff/rectifier.toml comparator --corner ss_cold``
        on 3f3922a with the stand-in bias's COMP2 sources set back to 3 and
-       4 units). The wiring of the input
-       pair's gate line couples 55 fF to VS and 54 fF to the input device's
-       drain, so a step of VS is partly carried by the gate.
+       4 units). The wiring of the input pair's gate line couples 55 fF to
+       VS and 54 fF to the input device's drain in the extracted netlist of
+       the same run, so a step of VS is partly carried by the gate.
      - COMP2 takes one and a half times COMP1's bias units (4.5 and 6 units
        of IR / 5), 317 nA at tt, still within the 0.35 uA share of each
        comparator.

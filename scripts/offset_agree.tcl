@@ -6,7 +6,6 @@ namespace eval offset_agree {
     variable low 0.7
     variable high 1.4
     variable temp_c 27
-    variable largest 1.7976931348623157e308
 
     # index picks eta and ratio from delta_v's defaults
     variable comparators {
@@ -34,15 +33,11 @@ proc offset_agree::read_text {path what} {
     return $text
 }
 
-# plain decimals only, because string is double takes nan, inf and 0x10
+# plain decimals only, through the parser of the delta_v script
 proc offset_agree::number {text what} {
-    variable largest
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+    set value [delta_v::decimal $text]
+    if {$value eq ""} {
         error "$what is not a number: '$text'"
-    }
-    scan $text %g value
-    if {abs($value) > $largest} {
-        error "$what is out of range: '$text'"
     }
     return $value
 }

@@ -325,16 +325,21 @@ set units {3 4 -4.5 6}
 
 harness::case "law_bias: at tt the four currents are 3, 4, 4.5 and 6 units by hand" {
     set unit [hand_unit tt]
-    puts [format "  unit %.4f nA, IR %.3f nA" [expr {$unit * 1e9}] [expr {$unit * 5e9}]]
+    puts [format "  resistor %.1f kOhm, unit %.4f nA, IR %.3f nA" [expr {[resistor_ohm tt] / 1e3}] \
+        [expr {$unit * 1e9}] [expr {$unit * 5e9}]]
     foreach current [law_currents deep_tt tt $deep] count $units {
         harness::near [expr {$count * $unit}] $current [expr {0.01 * abs($count * $unit)}]
     }
 }
-harness::case "law_bias: at ss_cold the currents fall by the hand ratio" {
-    set ratio [expr {[hand_unit ss_cold] / [hand_unit tt]}]
-    puts [format "  ss_cold over tt by hand %.4f" $ratio]
-    foreach cold [law_currents deep_ss_cold ss_cold $deep] typical [law_currents deep_tt tt $deep] {
-        harness::near $ratio [expr {$cold / $typical}] [expr {0.01 * $ratio}]
+foreach {corner sense} {ss_cold fall ff_hot rise} {
+    harness::case "law_bias: at $corner the currents $sense by the hand ratio" {
+        puts [format "  %s resistor %.1f kOhm, unit %.2f nA" $corner \
+            [expr {[resistor_ohm $corner] / 1e3}] [expr {[hand_unit $corner] * 1e9}]]
+        set ratio [expr {[hand_unit $corner] / [hand_unit tt]}]
+        puts [format "  %s over tt by hand %.4f" $corner $ratio]
+        foreach skewed [law_currents deep_$corner $corner $deep] typical [law_currents deep_tt tt $deep] {
+            harness::near $ratio [expr {$skewed / $typical}] [expr {0.01 * $ratio}]
+        }
     }
 }
 harness::case "law_bias: VT ln 2 from the rail halves a current and VT ln 4 leaves three quarters" {

@@ -8,7 +8,7 @@ In COMP1 the diode-connected device A of the pair has its source on VS and takes
 
 COMP2 is built the other way up. The diode-connected device A of its PMOS pair has its source on VDD and takes 4.5 units into IBP1, device B has its source on VS, and an NMOS 1:1 mirror carries B's current to the first-stage output, where IBP2 sources 6 units. The ratio is 3:4 again, so the output falls (MS2 on) once VS lies above VDD plus ηVT ln(4/3). The feedback loop from the inverter output ends on the mirror input.
 
-Two departures from Figure 3 of the paper were measured before the cells were drawn. The paper's two cross-connected input pairs with a push-pull first stage halve the built-in offset, because the 3:4 imbalance is shared between two exponentials. With COMP1's devices and currents they switch at -5.41 mV against -11.11 mV for the single pair at tt, -4.44 against -8.73 mV at ss_cold and -6.20 against -13.13 mV at ff_hot (`tclsh studies/comparator_topology.tcl` on the cells of 3f3922a). In COMP2 the input devices are 600 um wide for the wake-up supply, and the mirror keeps their drain capacitance off the high-impedance first-stage output. With the feedback capacitor on the shared PMOS gate, COMP2 chattered after every turn-off at all three corners. The likely path is the drain-to-gate capacitance of device B, which carries each feedback edge into the mirror with the opposite sign. The loop now ends on the mirror input, and no run chatters.
+Two departures from Figure 3 of the paper were measured before the cells were drawn. The paper's two cross-connected input pairs with a push-pull first stage halve the built-in offset, because the 3:4 imbalance is shared between two exponentials. With COMP1's devices and currents they switch at -5.41 mV against -11.11 mV for the single pair at tt, -4.44 against -8.73 mV at ss_cold and -6.20 against -13.13 mV at ff_hot (`tclsh studies/comparator_topology.tcl` on the cells of 3f3922a). In COMP2 the input devices are 600 um wide for the wake-up supply, and the mirror keeps their drain capacitance off the high-impedance first-stage output. With the feedback capacitor on the shared PMOS gate, COMP2 chattered after every turn-off at all three corners in the comparator bench on the schematic of that version, which is not kept. The likely path is the drain-to-gate capacitance of device B, which carries each feedback edge into the mirror with the opposite sign. The loop now ends on the mirror input, and no run chatters.
 
 ## Ports
 
@@ -34,11 +34,11 @@ One unit is IR / 5, where IR = 1.4 VT ln 8 / R is the current of the bias circui
 | feedback | `xres_w035_sq194` (0.5 MOhm), `mim_w10_l10` (0.2 pF) | the same |
 | area | 1,079.8 um² | 6,362.0 um² |
 
-The input pairs are 8 times (COMP1) and 150 times (COMP2) the gate area of the paper's 8 um by 1 um inputs. COMP2's W/L of 300 sets its wake-up supply at ss_cold, where its diode-connected device needs about 0.9 V of source-to-gate voltage. Its gate length of 2 um gives each device 1200 um² of gate, so the pair adds only about 0.35 mV to COMP2's spread and the mirror the rest. A pair of the same W/L at 1 um switches at +7.27 mV against +7.07 mV at ff_hot (same study), so the length is chosen for the spread and not for the offset.
+The input pairs are 8 times (COMP1) and 150 times (COMP2) the gate area of the paper's 8 um by 1 um inputs. COMP2's W/L of 300 sets its wake-up supply at ss_cold, where its diode-connected device needs about 0.9 V of source-to-gate voltage. Its gate length of 2 um gives each device 1200 um² of gate, so by the hand calculation of the next sections the pair adds only about 0.35 mV to COMP2's spread (12 mV um times sqrt(2 / 1200 um²), times 29.5 mV over 41.9 mV) and the mirror the rest. A pair of the same W/L at 1 um switches at +7.27 mV against +7.07 mV at ff_hot (same study), so the length is chosen for the spread and not for the offset.
 
 ## Bias currents
 
-The testbenches feed both comparators from `xschem/law_bias.sch`, a testbench stand-in for the bias circuit that follows its law at the corner being run. It reads R from the kit's resistor line at that corner, applies the body's temperature coefficient that the combined library drops (tc1 = -1.47e-3, tc2 = 2.7e-6 from 25 C), and lets each current fall off within a few VT of its rail as a transistor source does.
+The testbenches feed both comparators from `xschem/law_bias.sch`, a testbench stand-in for the bias circuit that follows its law at the corner being run. It reads R from the kit's resistor line at that corner, applies the body's temperature coefficient that the combined library drops (tc1 = -1.47e-3, tc2 = 2.7e-6 from 25 C), and lets each current fall off within a few VT of its rail as a transistor source does. The library's values of R and the units below are printed by the law_bias cases of `tests/comparator_bench.test.tcl`, and the rest of the table is worked by hand from them.
 
 | Corner | R, library | R, coefficient applied | IR | unit |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ At tt COMP1 takes 211 nA and COMP2 317 nA, both within the 0.35 uA that the quie
 | offset_p_nominal at vdd = 1.0 V | 4 to 25 mV | 12.45 mV | 14.85 mV | 12.93 mV |
 | offset_p_nominal at vdd = 2.0 V | 4 to 25 mV | 6.83 mV | 6.26 mV | 7.15 mV |
 
-At 1.0 V and ss_cold COMP1's figure is about 1.4 mV nearer zero than its static trip point of -8.2 mV, because its common-source stage then runs from a PMOS below threshold and lags the ramp by about 70 us. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
+At 1.0 V and ss_cold COMP1's figure is 1.55 mV nearer zero than at 2.0 V. Its common-source stage then runs from a PMOS below threshold, which most likely lags the ramp; the sign holds. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
 
 ## Offset and mismatch
 
