@@ -9,11 +9,11 @@ BENCHES_transistors = mos
 BENCHES_switches = bypass
 BENCHES_matched = matching_p
 BENCHES_passives = passives
-BENCHES_rectifier = offset comparator
+BENCHES_rectifier = offset comparator quiescent bias
 NETLIST = tclsh scripts/netlist.tcl build/benches
 
 # blocks drawn from the primitives, each with its xschem schematic
-BLOCKS = ubc_n ubc_p
+BLOCKS = ubc_n ubc_p bias
 
 # CACE from the package registry, in a virtualenv of the project's own
 CACE_VERSION = 2.13.0
@@ -57,9 +57,11 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	exit $$status
 
 # the comparators' offsets from signoff's 40 samples at tt against the
-# built-in offset of the paper's Equation 4 and the kit's mismatch
+# built-in offset of the paper's Equation 4 and the kit's mismatch, and
+# the quiescent current at tt against the bias law and the mirror ratios
 agree:
 	tclsh scripts/offset_agree.tcl build/signoff/rectifier/spec/offset
+	tclsh scripts/quiescent_agree.tcl build/signoff/rectifier/spec/values.csv
 
 # a failed install leaves no stamp, so the next make tries again
 $(CACE_VENV)/installed-$(CACE_VERSION):

@@ -6,12 +6,12 @@ if {[catch {
     package require arotile
     arotile::set_output [file join $root build]
     source [file join $root design common.tcl]
-    foreach block {ubc_n ubc_p} {
+    foreach block {ubc_n ubc_p bias} {
         source [file join $root design $block.tcl]
     }
 } message]} {
     puts stderr "design/build.tcl: $message"
     exit 1
 }
-puts "arotile: built blocks ubc_n and ubc_p"
+puts "arotile: built blocks ubc_n, ubc_p and bias"
 exit 0

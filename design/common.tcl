@@ -31,6 +31,15 @@ proc design::route {net layer width path {from {}} {to {}}} {
     arotile::place::route $layer $width $path -net $net -from $from -to $to
 }
 
+# a net's name on its metal in the top cell, so that a bench can probe it
+proc design::label {net layer x y} {
+    set half 100
+    lassign [arotile::draw::placed [list [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]]] x1 y1 x2 y2
+    arotile::draw::box_to $x1 $y1 $x2 $y2
+    uplevel #0 [list label $net c $layer]
+}
+
 proc design::port {ports name layer x1 y1 x2 y2} {
     arotile::place::port $name [expr {[lsearch -exact $ports $name] + 1}] $layer $x1 $y1 $x2 $y2
 }

@@ -42,6 +42,8 @@ run_suite native_leakage tclsh tests/native_leakage.test.tcl
 run_suite cace_agree tclsh tests/cace_agree.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
 run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
+run_suite quiescent_bench tclsh tests/quiescent_bench.test.tcl
+run_suite quiescent_agree tclsh tests/quiescent_agree.test.tcl
 run_suite offset_agree tclsh tests/offset_agree.test.tcl
 run_suite comparator_topology tclsh tests/comparator_topology.test.tcl
 
