@@ -19,8 +19,9 @@ CI and named the resistor's missing temperature coefficient. Findings 35 to 37
 are faults found when the landed primitives were tried as a new user would
 try them, with sizes between the sweep's points and on a machine of two
 cores. Findings 38 to 40 were found while the testbenches, the symbols and
-the CACE datasheet of the primitives were built, and findings 41 to 43 while
-the comparators were designed.
+the CACE datasheet of the primitives were built, findings 41 to 43 while
+the comparators were designed, and findings 44 to 46 while the bias was
+designed.
 
 The figures of a finding are those of the review, worked by hand or simulated
 on the PDK models, unless the status names a run of this project.
@@ -160,8 +161,12 @@ Every row that a finding adds to the project's own configuration stands in
      - Conversion bench on ideal-diode stand-ins reads about 0 % reverse
        charge. The quiescent figure is the same with VS at 0.25, 0.5 and
        0.75 vdd.
-     - Not written yet. The quiescent bench comes with part 5, and both
-       checks on the rectifier with part 6.
+     - Partly in place. The quiescent bench (``xschem/tb_quiescent.sch``)
+       reads each VS point from its own supply. The figure is not the same
+       at the three points, because the comparators' states decide which
+       bias outputs conduct (COMP2's 6 units stop while its input device is
+       off), so the check that VDD carries no path current comes with the
+       conversion bench in part 6.
    * - 6
      - Quiescent allocation over 2 uA at ff_hot
      - serious
@@ -173,8 +178,15 @@ Every row that a finding adds to the project's own configuration stands in
        and the MB2 gate resistor together), which is about 1.85 uA at
        ff_hot.
      - Quiescent bench at ff_hot.
-     - Not written yet. The quiescent bench comes with part 5 and is run with
-       the whole start-up chain in part 7. In the combined kit that signoff
+     - Partly in place. The comparators and the bias draw 0.532, 0.372 and
+       0.726 uA at tt, ss_cold and ff_hot after extraction (row quiescent,
+       ``signoff run signoff/rectifier.toml`` on cb0a764), a rise of 1.36
+       times from tt to ff_hot, and the tt figure is held to a hand
+       calculation by ``scripts/quiescent_agree.tcl`` (0.473 uA by hand).
+       The bias runs its core at about 62 nA instead of 150 nA. With the
+       body's tc1 of -1.47e-3 applied the ff_hot figure is about 0.79 uA by
+       hand (doc/bias.md). The bench is run with the whole start-up chain in
+       part 7. In the combined kit that signoff
        uses, the body of res_xhigh_po takes no temperature coefficient in
        ngspice, because its coefficients sit on the ``.model`` card of a
        resistor whose value is an expression of its own voltage, and ngspice
@@ -203,8 +215,13 @@ Every row that a finding adds to the project's own configuration stands in
        (COMP2) at ss_cold, 0.73 V and 0.79 V at tt and 0.64 V and 0.69 V at
        ff_hot after extraction, fed by the bias law from ideal sources
        (rows wake_n and wake_p of ``signoff/rectifier.toml``, ``.ci/run`` on
-       a clean clone of 3f3922a). The bias circuit and its own wake-up sweep
-       come with part 4 and the startup bench with part 7.
+       a clean clone of 3f3922a). The bias holds IR within 10 % from 0.999,
+       0.811 and 0.654 V at ss_cold, tt and ff_hot during a 40 ms supply
+       ramp, and fed from it COMP1 switches correctly from 0.86, 0.58 and
+       0.31 V and COMP2 from 0.92, 0.66 and 0.67 V (rows wake_ir of
+       ``signoff/rectifier.toml`` and ``studies/bias_comparators.toml`` on
+       cb0a764). No PMOS of the bias is diode-connected. The startup bench
+       comes with part 7.
    * - 8
      - CI time does not close on 2 cores
      - serious
@@ -289,8 +306,10 @@ Every row that a finding adds to the project's own configuration stands in
        and 1.05 V (COMP2) at ss_cold, 0.95 V at tt and 0.8 V at ff_hot
        with the figures of finding 7, and every crossing of
        ``studies/comparator_crossings.toml`` stays at or below 1.00 V. The
-       bias circuit's sweep comes with part 4, and the startup bench and
-       cold_start_loaded with part 7.
+       bias and the comparators fed from it meet the same budgets with the
+       figures of finding 7, the bias at ss_cold by 1 mV. The corner
+       crossings of the bias, the startup bench and cold_start_loaded come
+       with parts 7 and 10.
    * - 13
      - Body bias alone cannot turn MB2 off
      - serious
@@ -319,7 +338,9 @@ Every row that a finding adds to the project's own configuration stands in
        are 600 um by 2 um (W/L = 300), and the VDD sweep of the comparator
        bench gives 0.96 V at ss_cold after extraction, with the bias law's
        currents from ideal sources (``.ci/run`` on a clean clone of
-       3f3922a). The startup bench comes with part 7.
+       3f3922a), and 0.92 V fed from the drawn bias
+       (``studies/bias_comparators.toml`` on cb0a764). The startup bench
+       comes with part 7.
    * - 15
      - A pump driven by one comparator starves MB2 during the start
      - serious
@@ -801,3 +822,40 @@ Every row that a finding adds to the project's own configuration stands in
      - The delay_p row on the extracted netlist at every corner.
      - In place. 2.35 us at ss_cold and 2.49 us at the slowest crossing
        (ff at -40 C with high R and C).
+   * - 44
+     - A DC sweep of the bias's supply finds a false state
+     - moderate
+     - At ss_cold the sweep from 0 V jumps at 1.8 V to a solution with the
+       top of R 0.84 V below ground, and the run reads no current at 2 V
+       (``signoff sim signoff/rectifier.toml bias --corner ss_cold`` on an
+       earlier layout of the bias; the same deck passes without the HSPICE
+       compatibility mode that signoff sets).
+     - The bias bench ramps the supply from 0 V to 2 V over 40 ms, faster
+       than a cold start, and reads IR across R.
+     - Row wake_ir at every corner.
+     - In place. 0.999, 0.811 and 0.654 V at ss_cold, tt and ff_hot.
+   * - 45
+     - The bias's sources slow the comparators
+     - serious
+     - The PMOS sources of IBN1 and IBP2 are 360 and 720 um wide for the
+       wake-up supply, and their drains sit on the comparators'
+       first-stage outputs. Fed from such a bias the comparators turned off
+       in 5.8 and 10.1 us at tt and 8.9 and 11.5 us at ss_cold, against
+       1.35 and 1.68 us at tt and 2.35 us at ss_cold with ideal sources
+       (``signoff sim`` of the comparator bench fed from an earlier layout).
+     - Each long source sits under a short cascode of 5 um per unit whose
+       gate is tapped 14 % under PG from the follower's load.
+     - ``studies/bias_comparators.toml`` at every corner.
+     - Open. 2.72 and 2.71 us at tt and 2.05 and 2.37 us at ff_hot, but 3.69
+       and 3.20 us at ss_cold on cb0a764 (``plan:bias:comparator_delay`` on
+       ``signoff/pending``).
+   * - 46
+     - The IBP1 sink leaves COMP2's ratio short
+     - minor
+     - IBP1 comes from an NMOS mirror whose output sits near 1.0 V against
+       0.6 V on its diode, so IBP2 : IBP1 is 1.2 to 2.1 % under 4 : 3, which
+       moves COMP2's built-in offset by up to about 0.7 mV.
+     - A longer or cascoded sink.
+     - Row ratio_p, within 2 %, at every corner.
+     - Open. -1.69, -1.23 and -2.11 % at tt, ss_cold and ff_hot on cb0a764
+       (``rectifier:spec:ratio_p`` on ``signoff/pending``).

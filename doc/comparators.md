@@ -1,6 +1,6 @@
 # Comparators
 
-COMP1 (`ubc_n`) and COMP2 (`ubc_p`) are the common-gate comparators of the active diodes, after Section III.B of the unbalanced-biased comparator paper. COMP1 senses VS against ground and drives the gate of the NMOS switch MS1. COMP2 senses VS against VDD, which the rectifier joins to VOUT, and drives the gate of the PMOS switch MS2. Each has a common-gate input pair biased by unequal currents, a common-source stage, a push-pull driver, and a positive feedback loop of a 0.2 pF cap_mim_m3_1 and a 0.5 MOhm res_xhigh_po. The bias currents come in through pins, and the bias circuit that will feed them is not built yet. Both cells are drawn from Arotile primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, their schematics are `xschem/ubc_n.sch` and `ubc_p.sch`, and both are cells of `signoff/rectifier.toml`, clean in DRC and LVS.
+COMP1 (`ubc_n`) and COMP2 (`ubc_p`) are the common-gate comparators of the active diodes, after Section III.B of the unbalanced-biased comparator paper. COMP1 senses VS against ground and drives the gate of the NMOS switch MS1. COMP2 senses VS against VDD, which the rectifier joins to VOUT, and drives the gate of the PMOS switch MS2. Each has a common-gate input pair biased by unequal currents, a common-source stage, a push-pull driver, and a positive feedback loop of a 0.2 pF cap_mim_m3_1 and a 0.5 MOhm res_xhigh_po. The bias currents come in through pins from the bias circuit (doc/bias.md). Both cells are drawn from Arotile primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, their schematics are `xschem/ubc_n.sch` and `ubc_p.sch`, and both are cells of `signoff/rectifier.toml`, clean in DRC and LVS.
 
 ## Circuit
 
@@ -121,4 +121,4 @@ The highest wake-up supply of COMP2 is 1.00 V at sf and -40 C, within the 1.05 V
 
 ## Not covered yet
 
-The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's ratio mirrors is not in the spread above; the bias circuit must show COMP2's sign with its own mirrors. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
+The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.69 us (COMP1) and 3.20 us (COMP2) at ss_cold (doc/bias.md), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
