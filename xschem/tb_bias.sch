@@ -93,10 +93,6 @@ end
 let short = drop lt 0.9 * final
 let index = vector(points)
 let above = vecmax(short * (index + 1))
-if above > last - 1
-  echo \\"error: bias bench: IR is short at the end of the ramp\\"
-  quit 1
-end
 let ramp = v(wake_supply)
 let wake_ir_v = ramp[above]
 

@@ -1,0 +1,116 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests harness.tcl]
+source [file join $root studies matching.tcl]
+source [file join $root scripts netlist.tcl]
+
+set cases [file join $root tests cases bias]
+set runs [file join $root build test bias_bench]
+file delete -force $runs
+file mkdir $runs
+if {[info exists env(HOME)] && $env(HOME) ne ""} {
+    file mkdir [file join $env(HOME) .xschem]
+}
+
+set names {ibn1_na ibn2_na ibp1_na ibp2_na ratio_n_pct ratio_p_pct wake_ir_v}
+
+# the bench is netlisted here, so the cases read the schematic as it stands
+set deck ""
+harness::case "bias: the bench netlists" {
+    set deck [netlist::bench [file join $runs benches] [file join $root xschem tb_bias.sch]]
+}
+
+proc deck_body {} {
+    global deck
+    if {$deck eq ""} {
+        error "tb_bias was not netlisted"
+    }
+    set lines [split [matching::read_text $deck] \n]
+    return [join [lrange $lines 1 end] \n]
+}
+
+# Stand-in parameters: the four currents in A, the voltage across R at the
+# end of the ramp, the fraction of it that a short point keeps, and the
+# supplies below which and inside which IR is short. The
+# ramp moves 1 mV per 20 us step, so each edge reads within 2 mV.
+set defaults {
+    current_n1 90n current_n2 120n current_p1 135n current_p2 180n
+    final_ns 60m low 0.5 on_above 0.9 band_low 0 band_high 0
+}
+
+proc stand_in {args} {
+    global defaults cases
+    foreach {name value} $args {
+        if {![dict exists $defaults $name]} {
+            error "no stand-in parameter $name"
+        }
+    }
+    set text ""
+    dict for {name value} [dict merge $defaults $args] {
+        append text ".param $name=$value\n"
+    }
+    return "$text.include [file join $cases stand_in.spice]\n"
+}
+
+proc run_bench {run cells {header ""}} {
+    global runs names
+    if {$header eq ""} {
+        set header [matching::header tt]
+    }
+    return [matching::simulate [file join $runs $run] "bias bench test $run" $header $cells [deck_body] $names]
+}
+
+proc figure {result name} {
+    return [matching::figure $result $name]
+}
+
+harness::case "currents read back in nA, each out of its pin" {
+    set result [run_bench currents [stand_in]]
+    harness::near 90 [figure $result ibn1_na] 0.01
+    harness::near 120 [figure $result ibn2_na] 0.01
+    harness::near 135 [figure $result ibp1_na] 0.01
+    harness::near 180 [figure $result ibp2_na] 0.01
+    harness::near 0 [figure $result ratio_n_pct] 1e-3
+    harness::near 0 [figure $result ratio_p_pct] 1e-3
+}
+harness::case "ratios are IBN2 : IBN1 and IBP2 : IBP1, read both ways round" {
+    set result [run_bench ratios_high [stand_in current_n2 123n current_p2 175.5n]]
+    harness::near 2.5 [figure $result ratio_n_pct] 1e-3
+    harness::near -2.5 [figure $result ratio_p_pct] 1e-3
+    set result [run_bench ratios_swapped [stand_in current_n1 123n current_n2 90n current_p1 180n current_p2 135n]]
+    harness::near [expr {100 * (90.0 / 123 * 0.75 - 1)}] [figure $result ratio_n_pct] 1e-3
+    harness::near [expr {100 * (135.0 / 180 * 0.75 - 1)}] [figure $result ratio_p_pct] 1e-3
+}
+harness::case "wake: 0.93 V and 1.21 V read back" {
+    harness::near 0.93 [figure [run_bench wake_0v93 [stand_in on_above 0.93]] wake_ir_v] 0.002
+    harness::near 1.21 [figure [run_bench wake_1v21 [stand_in on_above 1.21]] wake_ir_v] 0.002
+}
+harness::case "wake: a short band above the first edge reads its top" {
+    set result [run_bench wake_band [stand_in on_above 0.8 band_low 1.1 band_high 1.3]]
+    harness::near 1.3 [figure $result wake_ir_v] 0.002
+}
+harness::case "wake: 89 % of the final value is short and 91 % is not" {
+    harness::near 1.0 [figure [run_bench wake_89 [stand_in on_above 1.0 low 0.89]] wake_ir_v] 0.002
+    harness::near 0 [figure [run_bench wake_91 [stand_in on_above 1.0 low 0.91]] wake_ir_v] 0.002
+}
+harness::case "a run with no current or no vdd stops" {
+    harness::stopped [run_bench no_ns [stand_in final_ns 0.5m]] {under 1 mV across R}
+    harness::stopped [run_bench no_output [stand_in current_p2 0.05n]] {an output carries under 0.1 nA}
+    harness::stopped [run_bench no_cell ""] {unknown subckt}
+    harness::stopped [run_bench no_vdd [stand_in] [regsub -line {^\.param vdd=.*$} [matching::header tt] ""]] {vdd}
+}
+harness::case "the bench prints its figures, nothing else under a name and no error" {
+    set result [run_bench printed [stand_in]]
+    set printed {}
+    foreach line [split [dict get $result log] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            lappend printed $name
+        }
+    }
+    harness::equal [lsort $names] [lsort $printed]
+    set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)error}]
+    if {[llength $errors] > 0} {
+        error [join $errors {; }]
+    }
+}
+
+exit [harness::finish]

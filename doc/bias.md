@@ -38,7 +38,7 @@ COMP1's sources lie side by side in one row, and M21 and M22 form a common-centr
 
 ## Testbenches
 
-`xschem/tb_bias.sch` (bench `bias`) holds every output at half the supply and prints the four currents and the errors of IBN2 : IBN1 and IBP2 : IBP1 against 4 : 3 (ratio_n_pct, ratio_p_pct). A second copy has its supply ramped from 0 V to 2 V over 40 ms, and wake_ir_v is the supply at the last time that the voltage across R lies more than 10 % under its value at the end. The ramp of 0.05 V/ms is faster than a cold start, which brings VOUT from 0.9 to 1.0 V in about 3 ms. A DC sweep of VDD is not used, because in a run on an earlier layout of this bias it jumped at 1.8 V and ss_cold to a solution with R's top 0.84 V below ground.
+`xschem/tb_bias.sch` (bench `bias`) holds every output at half the supply and prints the four currents and the errors of IBN2 : IBN1 and IBP2 : IBP1 against 4 : 3 (ratio_n_pct, ratio_p_pct). A second copy has its supply ramped from 0 V to 2 V over 40 ms, and wake_ir_v is the supply at the last time that the voltage across R lies more than 10 % under its value at the end. The ramp of 0.05 V/ms is faster than a cold start, which brings VOUT from 0.9 to 1.0 V in about 3 ms. `tests/bias_bench.test.tcl` runs the bench on a behavioural stand-in of known currents, ratios of each sign and known wake-up edges, and on cases that must stop the run. A DC sweep of VDD is not used, because in a run on an earlier layout of this bias it jumped at 1.8 V and ss_cold to a solution with R's top 0.84 V below ground.
 
 `xschem/tb_quiescent.sch` (bench `quiescent`) holds three copies of the bias and both comparators at VDD = vdd with VS at 0.25, 0.5 and 0.75 vdd, each from its own supply, and prints iq_ua, the largest current into VDD. It is an operating point, because the VNEG keeper that the averaging over ten keeper periods is meant for is not built yet. `tests/quiescent_bench.test.tcl` runs it on behavioural stand-ins of known current, with the largest current at each of the three points in turn, just past the limit, and with a missing current, which must stop the run.
 
