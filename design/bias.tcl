@@ -55,6 +55,18 @@ proc bias::from_right {name pin offset} {
     return [expr {[lindex [box $name $pin] 2] - $offset}]
 }
 
+# the greatest of one coordinate of the instances' extents (2 right, 3 top)
+proc bias::farthest {names index} {
+    set edge {}
+    foreach name $names {
+        set value [lindex [arotile::place::extent $name] $index]
+        if {$edge eq "" || $value > $edge} {
+            set edge $value
+        }
+    }
+    return $edge
+}
+
 proc bias::right_of {name} {
     variable apart
     return [expr {[lindex [arotile::place::extent $name] 2] + $apart}]
@@ -111,10 +123,7 @@ proc bias::draw {} {
         arotile::place::instance $name [dict get $cells $name] $x 0
         set x [right_of $name]
     }
-    set n_top 0
-    foreach name {xmirror xm24 xmf} {
-        set n_top [expr {max($n_top, [lindex [arotile::place::extent $name] 3])}]
-    }
+    set n_top [farthest {xmirror xm24 xmf} 3]
 
     # Above the NMOS row run the metal 4 links of NG and A, then R lies
     # over M24 with its end A above M24's source bus
@@ -124,7 +133,7 @@ proc bias::draw {} {
     set ns_x [expr {[lindex [box xm24 S] 0] + 30000}]
     arotile::place::instance xr [dict get $cells xr] [expr {$ns_x - ($a_x1 + $a_x2) / 2 / 10 * 10}] \
         [expr {$a_y + 3 * $signal}] 90
-    set low_top [expr {max($n_top, [lindex [arotile::place::extent xr] 3])}]
+    set low_top [farthest {xmirror xm24 xmf xr} 3]
 
     # PMOS rows: M21's cascode, the core pair, COMP2's source and its
     # cascode, then COMP1's sources with their cascodes and M23 turned
@@ -135,10 +144,8 @@ proc bias::draw {} {
         arotile::place::instance $name [dict get $cells $name] $x $row_a
         set x [right_of $name]
     }
-    set a_top [lindex [arotile::place::extent xcore] 3]
-    foreach name {xc0 xibp2 xcp2} {
-        set a_top [expr {max($a_top, [lindex [arotile::place::extent $name] 3])}]
-    }
+    set a_top [farthest {xc0 xcore xibp2 xcp2} 3]
+
     # row B hangs from its top edge, so that every ring's upper side lies
     # on one supply rail
     set row_b [expr {$a_top + $rows}]
@@ -153,11 +160,7 @@ proc bias::draw {} {
 
     # right-hand channel for PG and FD, then RF standing by the rows: its
     # long part turned over with end A on top, the short part across above
-    set right 0
-    foreach name {xmf xcp2 xm23} {
-        set right [expr {max($right, [lindex [arotile::place::extent $name] 2])}]
-    }
-    set pg_x [expr {$right + $channel}]
+    set pg_x [expr {[farthest {xmf xcp2 xm23} 2] + $channel}]
     set fd_x [expr {$pg_x + 2000}]
     set rf_x [expr {$fd_x + 2000}]
     arotile::place::instance xrf2 [dict get $cells xrf2] $rf_x 0 v
@@ -167,9 +170,9 @@ proc bias::draw {} {
     nets $parts
 
     # ground: one rail under every NMOS tap row and RF's ring, the mirror's
-    # source track, and the resistors' far ends onto their rings
-    # RF's long part is turned over, so its ring's lower side is not the
-    # labelled one
+    # source track, and the resistors' far ends onto their rings. RF's long
+    # part is turned over, so the rail meets the side of its ring that is
+    # not the labelled one.
     route GND metal1 $rail [list [list [mid xmirror B x] $rail_y] [list [mid xrf2 SUB x] $rail_y]] {xmirror B}
     set x [from_left xmirror S 5000]
     route GND metal3 $signal [list [list $x [mid xmirror S y]] [list $x $rail_y]] {xmirror S} {xmirror B}

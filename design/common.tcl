@@ -37,6 +37,10 @@ proc design::label {net layer x y} {
     lassign [arotile::draw::placed [list [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]]] x1 y1 x2 y2
     arotile::draw::box_to $x1 $y1 $x2 $y2
+
+    # inside this namespace label names this procedure, and Magic's own
+    # command fails without a message when called as ::label, so it runs
+    # at the global level
     uplevel #0 [list label $net c $layer]
 }
 

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
 source [file join $root studies matching.tcl]
 source [file join $root scripts netlist.tcl]
+source [file join $root tests bench_helpers.tcl]
 
 set cases [file join $root tests cases bias]
 set runs [file join $root build test bias_bench]
@@ -21,11 +22,7 @@ harness::case "bias: the bench netlists" {
 
 proc deck_body {} {
     global deck
-    if {$deck eq ""} {
-        error "tb_bias was not netlisted"
-    }
-    set lines [split [matching::read_text $deck] \n]
-    return [join [lrange $lines 1 end] \n]
+    return [bench::body $deck tb_bias]
 }
 
 # Stand-in parameters: the four currents in A, the voltage across R at the
@@ -39,16 +36,7 @@ set defaults {
 
 proc stand_in {args} {
     global defaults cases
-    foreach {name value} $args {
-        if {![dict exists $defaults $name]} {
-            error "no stand-in parameter $name"
-        }
-    }
-    set text ""
-    dict for {name value} [dict merge $defaults $args] {
-        append text ".param $name=$value\n"
-    }
-    return "$text.include [file join $cases stand_in.spice]\n"
+    return [bench::stand_ins $defaults [file join $cases stand_in.spice] {*}$args]
 }
 
 proc run_bench {run cells {header ""}} {
@@ -96,18 +84,19 @@ harness::case "a run with no current or no vdd stops" {
     harness::stopped [run_bench no_ns [stand_in final_ns 0.5m]] {under 1 mV across R}
     harness::stopped [run_bench no_output [stand_in current_p2 0.05n]] {an output carries under 0.1 nA}
     harness::stopped [run_bench no_cell ""] {unknown subckt}
-    harness::stopped [run_bench no_vdd [stand_in] [regsub -line {^\.param vdd=.*$} [matching::header tt] ""]] {vdd}
+    harness::stopped [run_bench no_vdd [stand_in] [bench::no_vdd [matching::header tt]]] {vdd}
+}
+harness::case "0.09 nA from an output or 0.9 mV across R stops the run, 0.11 nA and 1.1 mV read" {
+    harness::stopped [run_bench output_0n09 [stand_in current_n1 0.09n]] {an output carries under 0.1 nA}
+    harness::near 0.11 [figure [run_bench output_0n11 [stand_in current_n1 0.11n]] ibn1_na] 1e-4
+    harness::stopped [run_bench ns_0m9 [stand_in final_ns 0.9m]] {under 1 mV across R}
+    harness::near 0.9 [figure [run_bench ns_1m1 [stand_in final_ns 1.1m]] wake_ir_v] 0.002
 }
 harness::case "the bench prints its figures, nothing else under a name and no error" {
     set result [run_bench printed [stand_in]]
-    set printed {}
-    foreach line [split [dict get $result log] \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            lappend printed $name
-        }
-    }
+    set printed [bench::named_lines [dict get $result log]]
     harness::equal [lsort $names] [lsort $printed]
-    set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)error}]
+    set errors [bench::errors [dict get $result log]]
     if {[llength $errors] > 0} {
         error [join $errors {; }]
     }

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
 source [file join $root studies matching.tcl]
 source [file join $root scripts netlist.tcl]
+source [file join $root tests bench_helpers.tcl]
 
 set cases [file join $root tests cases comparator]
 set runs [file join $root build test comparator_bench]
@@ -14,6 +15,7 @@ if {[info exists env(HOME)] && $env(HOME) ne ""} {
 set figure_names {
     offset     {offset_n_mv offset_p_mv}
     comparator {delay_n_us delay_p_us wake_n_v wake_p_v}
+    biased     {delay_n_us delay_p_us wake_n_v wake_p_v}
 }
 
 foreach name {read_text figure} {
@@ -23,7 +25,7 @@ foreach name {read_text figure} {
 # the benches are netlisted here, so the cases read the schematics as they
 # stand and not a deck left in build/benches
 set decks [dict create]
-foreach bench {offset comparator} {
+foreach bench {offset comparator biased} {
     harness::case "$bench: the bench netlists" {
         dict set decks $bench [netlist::bench [file join $runs benches] [file join $root xschem tb_$bench.sch]]
     }
@@ -34,8 +36,7 @@ proc deck_body {bench} {
     if {![dict exists $decks $bench]} {
         error "tb_$bench was not netlisted"
     }
-    set lines [split [read_text [dict get $decks $bench]] \n]
-    return [join [lrange $lines 1 end] \n]
+    return [bench::body [dict get $decks $bench] tb_$bench]
 }
 
 # Stand-in parameters: trip points in V, lags in s, the time from which a
@@ -49,33 +50,15 @@ set defaults {
     trip_p 15m lag_p 1n relapse_p 1 on_below_p 0 off_below_p 0 band_low_p 0 band_high_p 0 miss_p 0.3
 }
 
-proc parameters {args} {
-    global defaults
-    foreach {name value} $args {
-        if {![dict exists $defaults $name]} {
-            error "no stand-in parameter $name"
-        }
-    }
-    set text ""
-    dict for {name value} [dict merge $defaults $args] {
-        append text ".param $name=$value\n"
-    }
-    return $text
-}
-
 proc stand_ins {args} {
-    global cases
-    return "[parameters {*}$args].include [file join $cases stand_in.spice]\n"
+    global defaults cases
+    return [bench::stand_ins $defaults [file join $cases stand_in.spice] {*}$args]
 }
 
 # the stand-ins without one of them
 proc without {cell} {
-    global cases
-    set text [read_text [file join $cases stand_in.spice]]
-    if {![regsub "\\.subckt $cell .*?\\.ends\n" $text "" text]} {
-        error "the stand-ins hold no $cell"
-    }
-    return [parameters]$text
+    global defaults cases
+    return [bench::without $defaults [file join $cases stand_in.spice] $cell]
 }
 
 # a lag whose output crosses vdd/2 the given time after the decision
@@ -92,19 +75,8 @@ proc run_bench {bench run cells {header ""}} {
         [deck_body $bench] [dict get $figure_names $bench]]
 }
 
-proc no_vdd {header} {
-    return [regsub -line {^\.param vdd=.*$} $header ""]
-}
-
-# every line that looks like "name = number"
-proc named_lines {log} {
-    set names {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            lappend names $name
-        }
-    }
-    return $names
+foreach name {no_vdd named_lines} {
+    interp alias {} $name {} bench::$name
 }
 
 # offset: the ramps run at 20 uV/us
@@ -232,6 +204,32 @@ harness::case "wake: 9 % off a rail is correct, and no wrong point reads 0.5" {
     harness::near 0.5 [figure $result wake_n_v] 1e-6
     harness::near 0.5 [figure $result wake_p_v] 1e-6
 }
+# the study bench ramps the supply over 40 ms, 1 mV a 20 us step
+harness::case "biased: wake-up from 0.93 V and 1.21 V reads back" {
+    set result [run_bench biased wake_0v93_1v21 [stand_ins on_below_n 0.93 off_below_p 1.21]]
+    harness::near 0.93 [figure $result wake_n_v] 0.002
+    harness::near 1.21 [figure $result wake_p_v] 0.002
+}
+harness::case "biased: the worse copy and a wrong band above it are read" {
+    set result [run_bench biased wake_worse [stand_ins on_below_n 0.7 off_below_n 1.0 \
+        band_low_p 1.4 band_high_p 1.6]]
+    harness::near 1.0 [figure $result wake_n_v] 0.002
+    harness::near 1.6 [figure $result wake_p_v] 0.002
+}
+harness::case "biased: 11 % off a rail is wrong and 9 % is not" {
+    set result [run_bench biased miss_11 [stand_ins on_below_n 1.2 miss_n 0.11 off_below_p 0.9 miss_p 0.11]]
+    harness::near 1.2 [figure $result wake_n_v] 0.002
+    harness::near 0.9 [figure $result wake_p_v] 0.002
+    set result [run_bench biased miss_9 [stand_ins on_below_n 1.2 miss_n 0.09 off_below_p 1.2 miss_p 0.09]]
+    harness::near 0 [figure $result wake_n_v] 0.002
+    harness::near 0 [figure $result wake_p_v] 0.002
+}
+harness::case "biased: wrong at 2 V, a missing cell or vdd stops the run" {
+    harness::stopped [run_bench biased wake_n_2v [stand_ins on_below_n 2.005]] {COMP1 is wrong at 2 V}
+    harness::stopped [run_bench biased wake_p_2v [stand_ins off_below_p 2.005]] {COMP2 is wrong at 2 V}
+    harness::stopped [run_bench biased missing_bias [without bias]] {unknown subckt}
+    harness::stopped [run_bench biased missing_vdd [stand_ins] [no_vdd [matching::header tt]]] {vdd}
+}
 harness::case "comparator: a missing cell or vdd stops the run" {
     harness::stopped [run_bench comparator missing_cell [without ubc_n]] {unknown subckt}
     harness::stopped [run_bench comparator missing_vdd [stand_ins] [no_vdd [matching::header tt]]] {vdd}
@@ -246,7 +244,7 @@ harness::case "the benches print their figures, nothing else under a name and no
             figure $result $name
         }
         harness::equal [lsort $names] [lsort [named_lines [dict get $result log]]]
-        set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)error}]
+        set errors [bench::errors [dict get $result log]]
         if {[llength $errors] > 0} {
             error "$bench: [join $errors {; }]"
         }

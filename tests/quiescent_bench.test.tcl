@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
 source [file join $root studies matching.tcl]
 source [file join $root scripts netlist.tcl]
+source [file join $root tests bench_helpers.tcl]
 
 set cases [file join $root tests cases quiescent]
 set runs [file join $root build test quiescent_bench]
@@ -24,11 +25,7 @@ harness::case "the bench netlists" {
 
 proc deck_body {} {
     global deck
-    if {$deck eq ""} {
-        error "tb_quiescent was not netlisted"
-    }
-    set lines [split [read_text $deck] \n]
-    return [join [lrange $lines 1 end] \n]
+    return [bench::body $deck tb_quiescent]
 }
 
 # Stand-in currents in uA: the bias's own draw, its unit of output current
@@ -40,43 +37,21 @@ set defaults {
     draw_p_25 0 draw_p_50 0 draw_p_75 0
 }
 
-proc parameters {args} {
-    global defaults
-    foreach {name value} $args {
-        if {![dict exists $defaults $name]} {
-            error "no stand-in parameter $name"
-        }
-    }
-    set text ""
-    dict for {name value} [dict merge $defaults $args] {
-        append text ".param $name=$value\n"
-    }
-    return $text
-}
-
 proc stand_ins {args} {
-    global cases
-    return "[parameters {*}$args].include [file join $cases stand_in.spice]\n"
+    global defaults cases
+    return [bench::stand_ins $defaults [file join $cases stand_in.spice] {*}$args]
 }
 
 # the stand-ins without one of them
 proc without {cell} {
-    global cases
-    set text [read_text [file join $cases stand_in.spice]]
-    if {![regsub "\\.subckt $cell .*?\\.ends\n" $text "" text]} {
-        error "the stand-ins hold no $cell"
-    }
-    return [parameters]$text
+    global defaults cases
+    return [bench::without $defaults [file join $cases stand_in.spice] $cell]
 }
 
 # the stand-ins with a line added to one of them
 proc with_line {cell line args} {
-    global cases
-    set text [read_text [file join $cases stand_in.spice]]
-    if {![regsub "(\\.subckt $cell \[^\n\]*\n)" $text "\\1$line\n" text]} {
-        error "the stand-ins hold no $cell"
-    }
-    return [parameters {*}$args]$text
+    global defaults cases
+    return [bench::with_line $defaults [file join $cases stand_in.spice] $cell $line {*}$args]
 }
 
 proc run_bench {run cells {header ""} {body ""}} {
@@ -90,19 +65,8 @@ proc run_bench {run cells {header ""} {body ""}} {
     return [matching::simulate [file join $runs $run] "quiescent bench test $run" $header $cells $body iq_ua]
 }
 
-proc no_vdd {header} {
-    return [regsub -line {^\.param vdd=.*$} $header ""]
-}
-
-# every line that looks like "name = number"
-proc named_lines {log} {
-    set names {}
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            lappend names $name
-        }
-    }
-    return $names
+foreach name {no_vdd named_lines} {
+    interp alias {} $name {} bench::$name
 }
 
 # structure
@@ -193,7 +157,7 @@ harness::case "the bench prints iq_ua, nothing else under a name and no error" {
     set result [run_bench printed [stand_ins core_ua 0.3 unit_ua 0.03 draw_n_50 0.2 draw_p_50 0.3]]
     harness::near 1.325 [figure $result iq_ua] 1e-4
     harness::equal iq_ua [named_lines [dict get $result log]]
-    set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)error}]
+    set errors [bench::errors [dict get $result log]]
     if {[llength $errors] > 0} {
         error [join $errors {; }]
     }

@@ -1,4 +1,4 @@
-* behavioural stand-ins for ubc_n and ubc_p; tests/comparator_bench.test.tcl
+* behavioural stand-ins for ubc_n, ubc_p and bias; tests/comparator_bench.test.tcl
 * sets their global parameters
 
 .subckt ubc_n VS OUT IBN1 IBN2 VDD GND
@@ -34,4 +34,12 @@ clag lag GND {lag_p / 1k}
 .func missing_on_p(supply) {(supply < on_below_p || band_p(supply)) ? miss_p : 0}
 .func missing_off_p(supply) {(supply < off_below_p || band_p(supply)) ? miss_p : 0}
 bout OUT GND v = v(VDD, GND) * (missing_on_p(v(VDD, GND)) * v(lag) + (1 - missing_off_p(v(VDD, GND))) * (1 - v(lag)))
+.ends
+
+* fixed currents for the study bench, each held in by a comparator's load
+.subckt bias VDD GND IBN1 IBN2 IBP1 IBP2
+isource1 VDD IBN1 90n
+isource2 VDD IBN2 120n
+isink1 IBP1 GND 135n
+isource3 VDD IBP2 180n
 .ends

@@ -4,11 +4,11 @@ The bias (`bias`) sets the currents of both comparators from one supply-independ
 
 ## Circuit
 
-The core departs from Figure 4 in three ways, each for the wake-up supply at ss_cold, where a PMOS needs about 0.97 V of source-to-gate voltage at the unit's current density.
+The core departs from Figure 4 in three ways, each for the wake-up supply at ss_cold, where a pfet diode at tens of nA needs about 0.96 V even at W/L = 320 (design review finding 14).
 
-1. No PMOS is diode-connected. A diode on M22 would stack its 0.97 V on M24's drain and R, about 0.14 V more, and leave the core short of current below about 1.1 V. The PMOS gates (PG) are instead driven by MF, an NMOS source follower from M24's drain (A) in an isolated p-well with its body on its source, so that PG sits one VGS under A and can fall to ground at a low supply. M23 feeds MF, so that the follower can only hold PG up while the PMOS conduct, and RF loads it to ground. With M23 off, RF pulls PG down and turns every PMOS on, so the core has no state without current and needs no start-up device. The leakage devices ML1 and ML2 of the paper are therefore not drawn.
+1. No PMOS is diode-connected. A diode on M22 would stack that voltage on M24's drain and R, which add about 0.16 V (finding 7), so the core would need more than 1.1 V. The PMOS gates (PG) are instead driven by MF, an NMOS source follower from M24's drain (A) in an isolated p-well with its body on its source, so that PG sits one VGS under A and can fall to ground at a low supply. M23 feeds MF, so that the follower can only hold PG up while the PMOS conduct, and RF loads it to ground. With M23 off, RF pulls PG down and turns every PMOS on, so the core has no state without current and needs no start-up device. The leakage devices ML1 and ML2 of the paper are therefore not drawn.
 2. The core runs at IR of about 62 nA with R of 530 squares (1.37 MOhm at tt) instead of 150 nA at 0.5 MOhm. This keeps the units at the currents that the comparators were sized for and saves 0.18 uA.
-3. Every long PMOS (L = 3 um) feeding a comparator, and M21, sits under a short cascode (L = 0.5 um) whose gate PGC is a tap of RF 14 % below PG. The short device's lower threshold leaves the long one about 0.1 to 0.2 V of drain, so each long device works at nearly the same drain voltage as M22, which keeps the output ratios and IR independent of VDD. The cascodes also keep the drain capacitance of the 360 to 720 um wide sources off the comparators' first-stage outputs: with the long devices' drains on those nodes, the comparators turned off in 5.8 and 10.1 us at tt, and with cascodes 20 um wide per unit in 3.6 and 3.9 us (earlier layouts, `studies/bias_comparators.toml`, not kept).
+3. Every long PMOS (L = 3 um) feeding a comparator, and M21, sits under a short cascode (L = 0.5 um) whose gate PGC is a tap of RF 14 % below PG. The short device's lower threshold leaves the long one about 0.1 to 0.2 V of drain, so each long device works at nearly the same drain voltage as M22, which keeps the output ratios and IR independent of VDD. The cascodes also keep the drain capacitance of the 360 to 720 um wide sources off the comparators' first-stage outputs: with the long devices' drains on those nodes, the comparators turned off in 5.8 and 10.1 us at tt (the comparator bench fed from an earlier layout), and with cascodes 20 um wide per unit in 3.6 and 3.9 us (`studies/bias_comparators.toml` on a later one). Neither layout is kept.
 
 | Device | Cell | Size |
 |---|---|---|
@@ -38,7 +38,7 @@ COMP1's sources lie side by side in one row, and M21 and M22 form a common-centr
 
 ## Testbenches
 
-`xschem/tb_bias.sch` (bench `bias`) holds every output at half the supply and prints the four currents and the errors of IBN2 : IBN1 and IBP2 : IBP1 against 4 : 3 (ratio_n_pct, ratio_p_pct). A second copy has its supply ramped from 0 V to 2 V over 40 ms, and wake_ir_v is the supply at the last time that the voltage across R lies more than 10 % under its value at the end. The ramp of 0.05 V/ms is faster than a cold start, which brings VOUT from 0.9 to 1.0 V in about 3 ms. `tests/bias_bench.test.tcl` runs the bench on a behavioural stand-in of known currents, ratios of each sign and known wake-up edges, and on cases that must stop the run. A DC sweep of VDD is not used, because in a run on an earlier layout of this bias it jumped at 1.8 V and ss_cold to a solution with R's top 0.84 V below ground.
+`xschem/tb_bias.sch` (bench `bias`) holds every output at half the supply and prints the four currents and the errors of IBN2 : IBN1 and IBP2 : IBP1 against 4 : 3 (ratio_n_pct, ratio_p_pct). A second copy has its supply ramped from 0 V to 2 V over 40 ms, and wake_ir_v is the supply at the last time that the voltage across R lies more than 10 % under its value at the end. The ramp of 0.05 V/ms is faster than a cold start, which brings VOUT from 0.9 to 1.0 V in about 3 ms. `tests/bias_bench.test.tcl` runs the bench on a behavioural stand-in of known currents, ratios of each sign and known wake-up edges, and on cases that must stop the run. `tests/comparator_bench.test.tcl` runs the study bench `xschem/tb_biased.sch` on the comparators' stand-ins in the same way. A DC sweep of VDD is not used, because in a run on an earlier layout of this bias it jumped at 1.8 V and ss_cold to a solution with R's top 0.84 V below ground.
 
 `xschem/tb_quiescent.sch` (bench `quiescent`) holds three copies of the bias and both comparators at VDD = vdd with VS at 0.25, 0.5 and 0.75 vdd, each from its own supply, and prints iq_ua, the largest current into VDD. It is an operating point, because the VNEG keeper that the averaging over ten keeper periods is meant for is not built yet. `tests/quiescent_bench.test.tcl` runs it on behavioural stand-ins of known current, with the largest current at each of the three points in turn, just past the limit, and with a missing current, which must stop the run.
 
