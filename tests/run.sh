@@ -41,6 +41,7 @@ run_suite passives tclsh tests/passives.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 run_suite cace_agree tclsh tests/cace_agree.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
+run_suite watch_nodes tclsh tests/watch_nodes.test.tcl
 run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
 run_suite quiescent_bench tclsh tests/quiescent_bench.test.tcl
 run_suite bias_bench tclsh tests/bias_bench.test.tcl

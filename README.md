@@ -54,6 +54,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
 | `scripts/netlist.tcl` | netlists the testbenches, and fails on a missing symbol, an unlabelled pin or a deck without measurements; with `-block`, netlists a block schematic and appends the subcircuits it places |
+| `scripts/watch_nodes.tcl` | lists the nodes of a block netlist whose only DC path runs through res_xhigh_po, which every transient testbench watches, and with `-deck` names each one that a testbench deck leaves unwatched |
 | `scripts/offset_agree.tcl` | holds the comparators' mean offsets over signoff's 40 samples to Equation 4, and their spreads to a hand calculation from the kit's mismatch |
 | `scripts/quiescent_agree.tcl` | holds the quiescent current at tt to a hand calculation from the bias law and the mirror ratios |
 | `scripts/cace_agree.tcl` | compares CACE's figure of a bench with signoff's schematic figure at one of signoff's corners |
