@@ -1,7 +1,12 @@
 # Stand-ins and decks that the testbench suites share. A suite keeps its
 # own parameter defaults and stand-in file and passes them in.
 
-namespace eval bench {}
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable blocks {ubc_n ubc_p bias}
+}
+
+source [file join $bench::root scripts watch_nodes.tcl]
 
 # a netlisted deck without its title line
 proc bench::body {deck name} {
@@ -25,8 +30,56 @@ proc bench::parameters {defaults args} {
     return $text
 }
 
+# The benches watch every node that scripts/watch_nodes.tcl lists for the
+# drawn blocks, so each stand-in of a block holds each of them as a
+# resistor to GND, in stub cells under the drawn instance names.
+proc bench::watched {text} {
+    variable root
+    variable blocks
+    set stubs ""
+    foreach block $blocks {
+        if {![regexp "\\.subckt $block " $text]} {
+            continue
+        }
+        set members [dict create]
+        foreach node [watch::listed [file join $root build spice $block.spice]] {
+            set parts [split $node .]
+            set path ""
+            foreach part [lrange $parts 0 end-1] {
+                set member [list instance $part]
+                if {![dict exists $members $path] || $member ni [dict get $members $path]} {
+                    dict lappend members $path $member
+                }
+                set path [string trimleft $path.$part .]
+            }
+            dict lappend members $path [list node [lindex $parts end]]
+        }
+        dict for {path entries} $members {
+            set lines ""
+            foreach entry $entries {
+                lassign $entry kind name
+                if {$kind eq "instance"} {
+                    append lines "$name GND [stub $block [string trimleft $path.$name .]]\n"
+                } else {
+                    append lines "rwatched_$name $name GND 1g\n"
+                }
+            }
+            if {$path eq ""} {
+                regsub "(\\.subckt $block \[^\n\]*\n)" $text "\\1$lines" text
+            } else {
+                append stubs "\n.subckt [stub $block $path] GND\n$lines.ends\n"
+            }
+        }
+    }
+    return $text$stubs
+}
+
+proc bench::stub {block path} {
+    return watched_${block}_[string map {. _} $path]
+}
+
 proc bench::stand_ins {defaults file args} {
-    return "[parameters $defaults {*}$args].include $file\n"
+    return [parameters $defaults {*}$args][watched [matching::read_text $file]]
 }
 
 # the stand-ins without one of them
@@ -35,7 +88,7 @@ proc bench::without {defaults file cell} {
     if {![regsub "\\.subckt $cell .*?\\.ends\n" $text "" text]} {
         error "the stand-ins hold no $cell"
     }
-    return [parameters $defaults]$text
+    return [parameters $defaults][watched $text]
 }
 
 # the stand-ins with a line added to one of them
@@ -44,7 +97,7 @@ proc bench::with_line {defaults file cell line args} {
     if {![regsub "(\\.subckt $cell \[^\n\]*\n)" $text "\\1$line\n" text]} {
         error "the stand-ins hold no $cell"
     }
-    return [parameters $defaults {*}$args]$text
+    return [parameters $defaults {*}$args][watched $text]
 }
 
 proc bench::no_vdd {header} {

@@ -28,10 +28,14 @@ proc deck_body {} {
 # Stand-in parameters: the four currents in A, the voltage across R at the
 # end of the ramp, the fraction of it that a short point keeps, and the
 # supplies below which and inside which IR is short. The
-# ramp moves 1 mV per 20 us step, so each edge reads within 2 mV.
+# ramp moves 1 mV per 20 us step, so each edge reads within 2 mV. PGC
+# leaves the rails by past for 1 us from past_from, and back is sourced
+# into VDD for back_for from back_from, each in a copy whose VDD is under
+# past_below or back_below.
 set defaults {
     current_n1 90n current_n2 120n current_p1 135n current_p2 180n
     final_ns 60m low 0.5 on_above 0.9 band_low 0 band_high 0
+    past 0 past_from 30m past_below 100 back 0 back_from 20u back_for 10u back_below 100
 }
 
 proc stand_in {args} {
@@ -92,6 +96,83 @@ harness::case "0.09 nA from an output or 0.9 mV across R stops the run, 0.11 nA 
     harness::stopped [run_bench ns_0m9 [stand_in final_ns 0.9m]] {under 1 mV across R}
     harness::near 0.9 [figure [run_bench ns_1m1 [stand_in final_ns 1.1m]] wake_ir_v] 0.002
 }
+
+# runaway guard: PGC 1 us past a rail at 30 ms, where the wake copy's
+# supply is at 1.5 V; ngspice names nodes in lower case
+harness::case "PGC 0.4 V above VDD or below ground prints the figures, 0.6 V stops the run" {
+    harness::near 0.9 [figure [run_bench above_0v4 [stand_in past 0.4]] wake_ir_v] 0.002
+    harness::stopped [run_bench above_0v6 [stand_in past 0.6]] \
+        {error: bias bench: node xbias.pgc leaves the rails by more than 0.5 V}
+    harness::near 0.9 [figure [run_bench below_0v4 [stand_in past -0.4]] wake_ir_v] 0.002
+    harness::stopped [run_bench below_0v6 [stand_in past -0.6]] \
+        {error: bias bench: node xbias.pgc leaves the rails by more than 0.5 V}
+}
+harness::case "the wake copy is held to its own supply" {
+    harness::near 0.9 [figure [run_bench wake_above_0v4 [stand_in past 0.4 past_below 1.9]] wake_ir_v] 0.002
+    harness::stopped [run_bench wake_above_0v6 [stand_in past 0.6 past_below 1.9]] \
+        {error: bias bench: node xwake.pgc leaves the rails by more than 0.5 V}
+    harness::stopped [run_bench wake_below_0v6 [stand_in past -0.6 past_below 1.9]] \
+        {error: bias bench: node xwake.pgc leaves the rails by more than 0.5 V}
+}
+
+# supply guard: vsupply delivers 390 nA and vwake 525 nA into the
+# stand-ins, and back is sourced over the whole window from 20 us to 30 us
+harness::case "1 % more than the supply current sourced back over one 10 us window stops the run, 1 % less does not" {
+    harness::near 0.9 [figure [run_bench back_386n [stand_in back 386n]] wake_ir_v] 0.002
+    harness::stopped [run_bench back_394n [stand_in back 394n]] \
+        {error: bias bench: the current into vsupply, averaged over a 10 us window, is negative}
+    harness::near 0.9 [figure [run_bench wake_back_520n [stand_in back 520n back_below 1.9]] wake_ir_v] 0.002
+    harness::stopped [run_bench wake_back_530n [stand_in back 530n back_below 1.9]] \
+        {error: bias bench: the current into vwake, averaged over a 10 us window, is negative}
+}
+harness::case "current sourced back within the first or the last window of the ramp stops the run" {
+    harness::stopped [run_bench back_first [stand_in back 5u back_from 1u back_for 2u]] \
+        {error: bias bench: the current into vsupply, averaged over a 10 us window, is negative}
+    harness::stopped [run_bench back_last [stand_in back 5u back_from 44.995m back_for 2u]] \
+        {error: bias bench: the current into vsupply, averaged over a 10 us window, is negative}
+}
+harness::case "current drawn from both supplies throughout passes" {
+    set result [run_bench draws [stand_in back -1u back_from 1n back_for 44.99m]]
+    harness::near 0.9 [figure $result wake_ir_v] 0.002
+    harness::near 90 [figure $result ibn1_na] 0.01
+}
+
+# a guard that cannot read its node or its supply stops the run
+proc run_changed {run from to} {
+    global runs names
+    set body [deck_body]
+    if {![regsub -- $from $body $to body]} {
+        error "the bench holds no /$from/"
+    }
+    return [matching::simulate [file join $runs $run] "bias bench test $run" [matching::header tt] [stand_in] \
+        $body $names]
+}
+harness::case "a watched node or a supply that the run does not hold stops it" {
+    harness::stopped [run_changed no_node {(\s)xwake\.PGC(\s)} {\1xwake.absent\2}] \
+        {error: bias bench: node xwake.absent cannot be read}
+    harness::stopped [run_changed no_source {foreach source vsupply vwake} {foreach source vsupply vabsent}] \
+        {error: bias bench: the charge from vabsent cannot be read}
+}
+
+# every node of the drawn bias that scripts/watch_nodes.tcl lists
+set netlists [lmap block {ubc_n ubc_p bias} {file join $root build spice $block.spice}]
+harness::case "the bench watches every listed node of both bias copies" {
+    harness::equal {} [watch::unwatched $deck $netlists]
+    if {[llength [watch::instances [matching::read_text $deck] {bias}]] != 2} {
+        error "the bench does not hold two copies of the bias"
+    }
+}
+harness::case "a watch list without the last listed node of the wake copy fails the check" {
+    set node xwake.[lindex [watch::listed [lindex $netlists 2]] end]
+    set text [matching::read_text $deck]
+    if {![regsub -nocase "(\\s)[string map {. \\.} $node](\\s)" $text {\1\2} text]} {
+        error "the bench does not watch $node"
+    }
+    set short [file join $runs short.spice]
+    matching::write_text $short $text
+    harness::equal $node [watch::unwatched $short $netlists]
+}
+
 harness::case "the bench prints its figures, nothing else under a name and no error" {
     set result [run_bench printed [stand_in]]
     set printed [bench::named_lines [dict get $result log]]

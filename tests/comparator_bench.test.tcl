@@ -44,10 +44,13 @@ proc deck_body {bench} {
 # comparator misses its rail by miss times VDD. The trip points of -15 and
 # +15 mV fall in the middle of the delay bench's step, a lag of 1 ns is
 # too short to move any reading, and a miss of 0.3 keeps a wrong level
-# clear of vdd/2, which the delay bench reads as a crossing.
+# clear of vdd/2, which the delay bench reads as a crossing. F leaves the
+# rails by past for 1 us from past_from, and COMP1 sources back into VDD
+# for 2 us from back_from.
 set defaults {
     trip_n -15m lag_n 1n relapse_n 1 on_below_n 0 off_below_n 0 band_low_n 0 band_high_n 0 miss_n 0.3
     trip_p 15m lag_p 1n relapse_p 1 on_below_p 0 off_below_p 0 band_low_p 0 band_high_p 0 miss_p 0.3
+    past_n 0 past_from_n 30u past_p 0 past_from_p 30u back_n 0 back_from_n 40u
 }
 
 proc stand_ins {args} {
@@ -233,6 +236,94 @@ harness::case "biased: wrong at 2 V, a missing cell or vdd stops the run" {
 harness::case "comparator: a missing cell or vdd stops the run" {
     harness::stopped [run_bench comparator missing_cell [without ubc_n]] {unknown subckt}
     harness::stopped [run_bench comparator missing_vdd [stand_ins] [no_vdd [matching::header tt]]] {vdd}
+}
+
+# runaway guard: F of each comparator 1 us past a rail, at 30 us unless
+# asked otherwise; the study bench's wake-up ramp at 30 ms is its second
+# transient only, and ngspice names nodes in lower case
+foreach {bench figure} {offset offset_n_mv comparator delay_n_us biased delay_n_us} {
+    harness::case "$bench: F 0.4 V past either rail prints the figures" {
+        figure [run_bench $bench past_0v4_n_above [stand_ins past_n 0.4 past_p -0.4]] $figure
+        figure [run_bench $bench past_0v4_p_above [stand_ins past_n -0.4 past_p 0.4]] $figure
+    }
+    harness::case "$bench: F 0.6 V past either rail stops the run" {
+        set message "error: [expr {$bench eq "offset" ? "offset" : "comparator"}] bench: node %s leaves the rails by more than 0.5 V"
+        harness::stopped [run_bench $bench past_0v6_n_above [stand_ins past_n 0.6]] [format $message xcomp_n.f]
+        harness::stopped [run_bench $bench past_0v6_n_below [stand_ins past_n -0.6]] [format $message xcomp_n.f]
+        harness::stopped [run_bench $bench past_0v6_p_above [stand_ins past_p 0.6]] [format $message xcomp_p.f]
+        harness::stopped [run_bench $bench past_0v6_p_below [stand_ins past_p -0.6]] [format $message xcomp_p.f]
+    }
+}
+harness::case "biased: F 0.6 V past a rail in the wake-up ramp only stops the run" {
+    harness::stopped [run_bench biased past_ramp [stand_ins past_n 0.6 past_from_n 30m]] \
+        {error: comparator bench: node xcomp_n.f leaves the rails by more than 0.5 V}
+}
+
+# supply guard: COMP1 sources 5 uA into VDD for 2 us from 40 us, 10 pC
+# against the stand-ins' draw of about 0.5 uA, so the whole run still
+# draws charge
+foreach {bench figure} {offset offset_n_mv comparator delay_n_us biased delay_n_us} {
+    set message "error: [expr {$bench eq "offset" ? "offset" : "comparator"}] bench: the current into vsupply, averaged over a 10 us window, is negative"
+    harness::case "$bench: current sourced into the supply within one window stops the run" {
+        harness::stopped [run_bench $bench back [stand_ins back_n 5u]] $message
+    }
+    harness::case "$bench: current drawn from the supply throughout prints the figures" {
+        figure [run_bench $bench draws [stand_ins back_n -5u]] $figure
+    }
+}
+harness::case "biased: current sourced into the supply in the wake-up ramp only stops the run" {
+    harness::stopped [run_bench biased back_ramp [stand_ins back_n 5u back_from_n 30m]] \
+        {error: comparator bench: the current into vsupply, averaged over a 10 us window, is negative}
+}
+
+# a guard that cannot read its node or its supply stops the run
+proc run_changed {bench run from to} {
+    global runs figure_names
+    set body [deck_body $bench]
+    if {![regsub -- $from $body $to body]} {
+        error "tb_$bench holds no /$from/"
+    }
+    return [matching::simulate [file join $runs $bench $run] "$bench bench test $run" [matching::header tt] \
+        [stand_ins] $body [dict get $figure_names $bench]]
+}
+harness::case "offset: a watched node or a supply that the run does not hold stops it" {
+    harness::stopped [run_changed offset no_node {(\s)xcomp_p\.F(\s)} {\1xcomp_p.absent\2}] \
+        {error: offset bench: node xcomp_p.absent cannot be read}
+    harness::stopped [run_changed offset no_source {foreach source vsupply} {foreach source vabsent}] \
+        {error: offset bench: the charge from vabsent cannot be read}
+}
+
+# every node that scripts/watch_nodes.tcl lists for the drawn blocks, and
+# each comparator's OUT and F
+set netlists [lmap block {ubc_n ubc_p bias} {file join $root build spice $block.spice}]
+foreach bench {offset comparator biased} {
+    harness::case "$bench: the bench watches every listed node of every block" {
+        if {![dict exists $decks $bench]} {
+            error "tb_$bench was not netlisted"
+        }
+        harness::equal {} [watch::unwatched [dict get $decks $bench] $netlists]
+    }
+    harness::case "$bench: the bench watches OUT and F of every comparator" {
+        if {![dict exists $decks $bench]} {
+            error "tb_$bench was not netlisted"
+        }
+        set text [read_text [dict get $decks $bench]]
+        set watched [watch::watched $text]
+        set missing {}
+        set comparators [watch::instances $text {ubc_n ubc_p}]
+        foreach pair $comparators {
+            set instance [lindex $pair 0]
+            # OUT is a comparator's second pin
+            regexp -line -nocase "^$instance\\s+\\S+\\s+(\\S+)" $text -> out
+            foreach node [list $out $instance.F] {
+                if {[string tolower $node] ni $watched} {
+                    lappend missing $node
+                }
+            }
+        }
+        harness::equal {} $missing
+        harness::equal [expr {$bench eq "offset" ? 2 : 6}] [llength $comparators]
+    }
 }
 
 # signoff voids a run on any ngspice error and judges every value printed

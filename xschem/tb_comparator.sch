@@ -140,6 +140,64 @@ if finished < 69e-6
   quit 1
 end
 
+* runaway guard: the nodes that scripts/watch_nodes.tcl lists for each
+* block, and each comparator's OUT and F, within 0.5 V of the rails
+foreach node out_n xcomp_n.F xcomp_n.xres.J1 xcomp_n.xres.J2
++ out_p xcomp_p.F xcomp_p.xres.J1 xcomp_p.xres.J2
+  let outside = -1
+  let outside = vecmax(v($node) - v(supply)) gt 0.5 or vecmin(v($node)) lt -0.5
+  if outside < 0
+    echo \\"error: comparator bench: node $node cannot be read\\"
+    quit 1
+  end
+  if outside
+    echo \\"error: comparator bench: node $node leaves the rails by more than 0.5 V\\"
+    quit 1
+  end
+end
+foreach node wake_out_n_on xwake_n_on.F xwake_n_on.xres.J1 xwake_n_on.xres.J2
++ wake_out_n_off xwake_n_off.F xwake_n_off.xres.J1 xwake_n_off.xres.J2
++ wake_out_p_on xwake_p_on.F xwake_p_on.xres.J1 xwake_p_on.xres.J2
++ wake_out_p_off xwake_p_off.F xwake_p_off.xres.J1 xwake_p_off.xres.J2
+  let outside = -1
+  let outside = vecmax(v($node) - v(wake_supply)) gt 0.5 or vecmin(v($node)) lt -0.5
+  if outside < 0
+    echo \\"error: comparator bench: node $node cannot be read\\"
+    quit 1
+  end
+  if outside
+    echo \\"error: comparator bench: node $node leaves the rails by more than 0.5 V\\"
+    quit 1
+  end
+end
+
+* supply guard: the charge that each supply delivers over every 10 us
+* window of the transient; the edges of the windows are the scale of a
+* plot of their own, onto which interpolate reads the charge
+let windows = floor(vecmax(time) / 10u + 1e-6)
+set windows = \\"$&windows\\"
+set guarded = $curplot
+foreach source vsupply vwake
+  setplot $guarded
+  let charge_$source = integ(-i($source))
+  setplot new
+  let edges = vector($windows + 1) * 10u
+  setscale edges
+  let read = 0
+  let charge = interpolate(\{$guarded\}.charge_$source)
+  let read = length(charge)
+  if read < $windows + 1
+    echo \\"error: comparator bench: the charge from $source cannot be read\\"
+    quit 1
+  end
+  let least = vecmin(charge[1,$windows] - charge[0,$windows - 1])
+  if least lt 0
+    echo \\"error: comparator bench: the current into $source, averaged over a 10 us window, is negative\\"
+    quit 1
+  end
+end
+setplot $guarded
+
 * meas prints its result under its name, so each goes to /dev/null
 let half = v(supply)[0] / 2
 let drop_p = v(supply) - v(out_p)

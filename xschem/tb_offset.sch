@@ -68,6 +68,49 @@ if finished < 2.39e-3
   quit 1
 end
 
+* runaway guard: the nodes that scripts/watch_nodes.tcl lists for each
+* block, and each comparator's OUT and F, within 0.5 V of the rails
+foreach node out_n xcomp_n.F xcomp_n.xres.J1 xcomp_n.xres.J2
++ out_p xcomp_p.F xcomp_p.xres.J1 xcomp_p.xres.J2
+  let outside = -1
+  let outside = vecmax(v($node) - v(supply)) gt 0.5 or vecmin(v($node)) lt -0.5
+  if outside < 0
+    echo \\"error: offset bench: node $node cannot be read\\"
+    quit 1
+  end
+  if outside
+    echo \\"error: offset bench: node $node leaves the rails by more than 0.5 V\\"
+    quit 1
+  end
+end
+
+* supply guard: the charge that each supply delivers over every 10 us
+* window of the transient; the edges of the windows are the scale of a
+* plot of their own, onto which interpolate reads the charge
+let windows = floor(vecmax(time) / 10u + 1e-6)
+set windows = \\"$&windows\\"
+set guarded = $curplot
+foreach source vsupply
+  setplot $guarded
+  let charge_$source = integ(-i($source))
+  setplot new
+  let edges = vector($windows + 1) * 10u
+  setscale edges
+  let read = 0
+  let charge = interpolate(\{$guarded\}.charge_$source)
+  let read = length(charge)
+  if read < $windows + 1
+    echo \\"error: offset bench: the charge from $source cannot be read\\"
+    quit 1
+  end
+  let least = vecmin(charge[1,$windows] - charge[0,$windows - 1])
+  if least lt 0
+    echo \\"error: offset bench: the current into $source, averaged over a 10 us window, is negative\\"
+    quit 1
+  end
+end
+setplot $guarded
+
 * meas prints its result under its name, so each goes to /dev/null
 let half = v(supply)[0] / 2
 let drop_p = v(supply) - v(out_p)

@@ -17,6 +17,14 @@ clag lag GND {lag_n / 1k}
 .func missing_on_n(supply) {(supply < on_below_n || band_n(supply)) ? miss_n : 0}
 .func missing_off_n(supply) {(supply < off_below_n || band_n(supply)) ? miss_n : 0}
 bout OUT GND v = v(VDD, GND) * ((1 - missing_on_n(v(VDD, GND))) * v(lag) + missing_off_n(v(VDD, GND)) * (1 - v(lag)))
+
+* F at half the supply, and for 1 us from past_from_n past_n above VDD, or
+* below ground when past_n is negative
+vpast past GND pwl(0 0 {past_from_n} 0 {past_from_n + 1n} 1 {past_from_n + 1u} 1 {past_from_n + 1.001u} 0)
+bf F GND v = v(VDD, GND) / 2 + v(past) * (({past_n} > 0 ? v(VDD, GND) / 2 : -v(VDD, GND) / 2) + {past_n})
+
+* back_n sourced into VDD for 2 us from back_from_n
+iback GND VDD pwl(0 0 {back_from_n} 0 {back_from_n + 1n} {back_n} {back_from_n + 2u} {back_n} {back_from_n + 2.001u} 0)
 .ends
 
 .subckt ubc_p VS OUT IBP1 IBP2 VDD GND
@@ -34,6 +42,10 @@ clag lag GND {lag_p / 1k}
 .func missing_on_p(supply) {(supply < on_below_p || band_p(supply)) ? miss_p : 0}
 .func missing_off_p(supply) {(supply < off_below_p || band_p(supply)) ? miss_p : 0}
 bout OUT GND v = v(VDD, GND) * (missing_on_p(v(VDD, GND)) * v(lag) + (1 - missing_off_p(v(VDD, GND))) * (1 - v(lag)))
+
+* F as in ubc_n
+vpast past GND pwl(0 0 {past_from_p} 0 {past_from_p + 1n} 1 {past_from_p + 1u} 1 {past_from_p + 1.001u} 0)
+bf F GND v = v(VDD, GND) / 2 + v(past) * (({past_p} > 0 ? v(VDD, GND) / 2 : -v(VDD, GND) / 2) + {past_p})
 .ends
 
 * fixed currents for the study bench, each held in by a comparator's load
