@@ -48,6 +48,7 @@ proc matching::write_text {path text} {
 # model header as signoff writes it for a corner; a seed turns mismatch on
 proc matching::header {corner {seed ""}} {
     global env
+    variable root
     variable corners
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner (known: [join [dict keys $corners] {, }])"
@@ -80,6 +81,12 @@ proc matching::header {corner {seed ""}} {
         append text ".option seed=$seed\n"
     }
     append text ".temp $temp\n.param vdd=2.0\n"
+
+    set options [file join $root signoff options.spice]
+    if {![file readable $options]} {
+        error "no options file $options"
+    }
+    append text ".include $options\n"
     return $text
 }
 

@@ -25,6 +25,7 @@ C {code_shown.sym} 0 0 0 0 {name=models only_toplevel=false value=".param MC_MM_
 C {code_shown.sym} 0 340 0 0 {name=rescap only_toplevel=false value="tcleval(.include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/rescap/res_[regsub nom CACE\{res\} typical]__cap_[regsub nom CACE\{cap\} typical].spice
 .include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/rescap/res_[regsub nom CACE\{res\} typical]__cap_[regsub nom CACE\{cap\} typical]__lin.spice)"}
 C {code_shown.sym} 0 420 0 0 {name=conditions only_toplevel=false value=".option seed=1
+.include CACE\{root\}/signoff/options.spice
 .temp CACE\{temp\}
 .param vdd=CACE\{vdd\}"}
 T {cells from build/spice or from signoff's extraction in build/extracted, then the bench body} 0 520 0 0 0.2 0.2 {}
