@@ -40,6 +40,7 @@ run_suite bench_decks tclsh tests/bench_decks.test.tcl
 run_suite passives tclsh tests/passives.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 run_suite cace_agree tclsh tests/cace_agree.test.tcl
+run_suite options tclsh tests/options.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
 run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
 run_suite quiescent_bench tclsh tests/quiescent_bench.test.tcl

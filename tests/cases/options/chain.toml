@@ -1,0 +1,4 @@
+include = "tests/cases/options/chain.limits.toml"
+
+[library]
+cells = ["stand_in"]

@@ -1,0 +1,5 @@
+kind = "analog"
+kit = "sky130"
+
+[spice]
+include = ["tests/cases/options/gear.spice"]

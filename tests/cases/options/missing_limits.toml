@@ -1,0 +1,4 @@
+include = "tests/cases/options/absent.limits.toml"
+
+[spice]
+include = ["signoff/options.spice"]

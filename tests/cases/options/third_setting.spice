@@ -1,0 +1,1 @@
+.options method=gear reltol=1e-4 maxord=2

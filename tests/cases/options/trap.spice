@@ -1,0 +1,1 @@
+.options method=trap reltol=1e-4
