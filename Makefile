@@ -8,7 +8,7 @@ BENCHES_primitives = switch matching
 BENCHES_transistors = mos
 BENCHES_switches = bypass
 BENCHES_matched = matching_p
-BENCHES_passives = passives
+BENCHES_passives = passives feedback
 BENCHES_rectifier = offset comparator quiescent bias
 NETLIST = tclsh scripts/netlist.tcl build/benches
 

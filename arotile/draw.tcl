@@ -4,15 +4,18 @@
 namespace eval arotile::draw {
     variable extent {}
     variable pins {}
+    variable labels {}
     variable origin {0 0}
 }
 
 proc arotile::draw::reset {} {
     variable extent
     variable pins
+    variable labels
     variable origin
     set extent {}
     set pins {}
+    set labels {}
     set origin {0 0}
 }
 
@@ -79,6 +82,15 @@ proc arotile::draw::pin {name layer index x1 y1 x2 y2} {
     select area label
     port make $index
     select clear
+}
+
+# a net's name, which is no port
+proc arotile::draw::net_label {name layer x1 y1 x2 y2} {
+    variable labels
+    lassign [placed [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+    lappend labels [list $name $layer $x1 $y1 $x2 $y2]
+    box_to $x1 $y1 $x2 $y2
+    label $name c $layer
 }
 
 # round up to the grid

@@ -40,7 +40,8 @@ proc arotile::size {nm} {
     return $text
 }
 
-# record: ports in netlist order, device lines, and the body's port and kind
+# record: ports in netlist order, device lines, pins, inner net labels, and
+# the body's port and kind
 proc arotile::finish_cell {cell generator options ports lines body_port body_kind} {
     variable output
     variable cells
@@ -70,7 +71,7 @@ proc arotile::finish_cell {cell generator options ports lines body_port body_kin
     arotile::symbol::write $cell [file join $output spice $cell.spice] [file join $output xschem]
 
     set cells($cell) [dict create generator $generator ports $ports lines $lines \
-        pins $arotile::draw::pins extent $arotile::draw::extent \
+        pins $arotile::draw::pins labels $arotile::draw::labels extent $arotile::draw::extent \
         body_port $body_port body_kind $body_kind]
 }
 

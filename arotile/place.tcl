@@ -188,6 +188,19 @@ proc arotile::place::pin {name pin} {
                 [dict get $instance dx] [dict get $instance dy] $name]
 }
 
+# the inner net labels of an instance's cell, each as name, layer and box
+# in the block
+proc arotile::place::labels {name} {
+    set instance [placed $name]
+    set found {}
+    foreach entry [dict get [record [dict get $instance cell]] labels] {
+        lassign $entry label layer x1 y1 x2 y2
+        lappend found [list $label $layer {*}[transform [list $x1 $y1 $x2 $y2] \
+            [dict get $instance orientation] [dict get $instance dx] [dict get $instance dy]]]
+    }
+    return $found
+}
+
 # nets of an instance's pins, which routes given -net are checked against
 proc arotile::place::nets {name pairs} {
     variable instances
@@ -428,7 +441,7 @@ proc arotile::place::finish {cell generator parameters} {
     save
 
     set arotile::cells($cell) [dict create generator $generator ports $names lines {} \
-        pins $arotile::draw::pins extent $arotile::draw::extent body_port {} body_kind {} \
-        instances $instances]
+        pins $arotile::draw::pins labels $arotile::draw::labels extent $arotile::draw::extent \
+        body_port {} body_kind {} instances $instances]
     return $cell
 }

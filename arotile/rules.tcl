@@ -65,10 +65,10 @@ namespace eval arotile::rules {
         mim_contact      80    capm.4      "MIM cap enclosure of its contact, less the 0.06 um via border"
         mim_bottom_space 1200  capm.2b     "bottom plate to other metal 3"
         tap_distance     14500 LU.2        "diffusion to the nearest tap of its well"
-        xres_head        2160  licon.1c    "poly resistor contact head: the 2 um slot and its enclosure"
-        xres_space       480   poly.9      "poly resistor to poly or diffusion"
-        xres_lmin        500   sky130A.tcl "least l of a res_xhigh_po in the kit's Magic device generator"
-        xres_end         80    sky130A.tech "length that Magic adds at each end of an extracted resistor"
+        res_head         2160  licon.1c    "poly resistor contact head: the 2 um slot and its enclosure"
+        res_space        480   poly.9      "poly resistor to poly or diffusion"
+        res_lmin         500   sky130A.tcl "least l of a res_xhigh_po or res_high_po in the kit's Magic device generator"
+        res_end          80    sky130A.tech "length that Magic adds at each end of an extracted resistor"
     }
 
     # LU.2 and LU.3 allow 15 um, but Magic's full rules already flag diffusion
@@ -88,11 +88,11 @@ namespace eval arotile::rules {
     variable fingers_max 400
     variable columns_max 16
 
-    # res_xhigh_po widths that the kit characterises, with a fixed-width
-    # subcircuit each; the drawing's own bounds follow
-    variable xres_widths {350 690 1410 2850 5730}
-    variable xres_segment_max 100000
-    variable xres_segments_max 200
+    # widths of res_xhigh_po and res_high_po that the kit characterises,
+    # with a fixed-width subcircuit each; the drawing's own bounds follow
+    variable res_widths {350 690 1410 2850 5730}
+    variable res_segment_max 100000
+    variable res_segments_max 200
 
     # capm.6 bounds the MIM cap's sides at 20:1. Neither the rules nor the
     # model bound its size, so a side stops at the 30 um that the kit's Magic

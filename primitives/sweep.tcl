@@ -175,6 +175,25 @@ lappend sweep {*}{
     xres_w035_sq57142_s100    xres {-w 0.35 -squares 57142 -segment 100}
 }
 
+# res_high_po: the smallest, the comparators' 0.5 MOhm feedback resistor
+# and one of each middle width
+lappend sweep {*}{
+    hres_w035_sq2             hres {-w 0.35 -squares 2}
+    hres_w035_sq1405_s45      hres {-w 0.35 -squares 1405 -segment 45}
+    hres_w069_sq100           hres {-w 0.69 -squares 100}
+    hres_w141_sq50            hres {-w 1.41 -squares 50}
+    hres_w285_sq10            hres {-w 2.85 -squares 10}
+}
+
+# res_high_po edges, as for res_xhigh_po
+lappend sweep {*}{
+    hres_w573_sq20            hres {-w 5.73 -squares 20}
+    hres_w573_sq1             hres {-w 5.73 -squares 1}
+    hres_w035_sq571_s1        hres {-w 0.35 -squares 571 -segment 1}
+    hres_w035_sq2000_s100     hres {-w 0.35 -squares 2000 -segment 100}
+    hres_w035_sq57142_s100    hres {-w 0.35 -squares 57142 -segment 100}
+}
+
 # mirrors whose dummy contacts broke npc.2 before each dummy got one cut
 # at its outer end: each device type, both placements, rings, a long row
 # and a short one
@@ -257,6 +276,7 @@ proc sweep_configuration {cell generator} {
         cc_pair      matched
         mimcap       passives
         xres         passives
+        hres         passives
     }
     if {$cell in $references} {
         return primitives

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
-# Resistance and capacitance of the sweep's res_xhigh_po and cap_mim_m3_1
-# cells, from their netlists and from signoff's extraction, the 0.5 MOhm
-# resistor at the three corners, and the resistors with the temperature
-# coefficients that ngspice drops from the combined kit's card. Run from the
-# project root after make build:
+# Resistance and capacitance of the sweep's res_xhigh_po, res_high_po and
+# cap_mim_m3_1 cells, from their netlists and from signoff's extraction, the
+# two 0.5 MOhm resistors at the three corners, and the res_xhigh_po cells
+# with the temperature coefficients that ngspice drops from the combined
+# kit's card. Run from the project root after make build:
 #   tclsh studies/passives.tcl
 
 source [file join [file dirname [file normalize [info script]]] matching.tcl]
@@ -12,6 +12,7 @@ namespace eval passives {
     variable folder [file join $matching::root build study passives]
     variable config signoff/passives.toml
     variable bias_resistor xres_w069_sq230
+    variable feedback_resistor hres_w035_sq1405_s45
     variable line_model sky130_fd_pr__res_xhigh_po_0p35
     variable line_length 87.5
     variable temperatures {-40 27 85}
@@ -236,18 +237,20 @@ proc passives::corrected {card netlist simulated simulated_temp tc1 temp} {
 proc passives::study {} {
     variable folder
     variable bias_resistor
+    variable feedback_resistor
     variable line_model
     variable line_length
     variable temperatures
     file delete -force $folder
     file mkdir $folder
     set resistors [cells xres]
+    set linear [cells hres]
     set capacitors [cells mimcap]
-    extract [concat $resistors $capacitors]
+    extract [concat $resistors $linear $capacitors]
 
     set simulated [dict create]
     set table [format "%-26s %14s %14s %9s\n" cell "netlist" "extracted" "diff %"]
-    foreach {cells kind unit} [list $resistors resistance Ohm $capacitors capacitance fF] {
+    foreach {cells kind unit} [list $resistors resistance Ohm $linear resistance Ohm $capacitors capacitance fF] {
         foreach cell $cells {
             set values {}
             foreach source {spice extracted} {
@@ -282,14 +285,17 @@ proc passives::study {} {
         ".subckt $folded A B SUB\n$line\n.ends\n"]
     append table [format "\n%s as one line of %g um: %.6g Ohm\n" $folded $length $one]
 
-    # the typical resistor at the extreme temperatures, where only the heads
-    # follow the temperature in the combined kit
-    append table "\n$bias_resistor, netlist, Ohm\n"
-    set netlist [matching::read_text [file join $matching::root build spice $bias_resistor.spice]]
-    foreach {corner temp} {tt 27 ss_cold -40 ff_hot 85 tt -40 tt 85} {
-        append table [format "%-8s %4d C %14.6g\n" $corner $temp \
-            [resistance ${bias_resistor}_${corner}_$temp [combined_header $corner $temp] \
-                $bias_resistor $netlist]]
+    # both 0.5 MOhm resistors at the extreme temperatures, where only the
+    # heads of res_xhigh_po follow the temperature in the combined kit, and
+    # all of res_high_po
+    foreach resistor [list $bias_resistor $feedback_resistor] {
+        append table "\n$resistor, netlist, Ohm\n"
+        set netlist [matching::read_text [file join $matching::root build spice $resistor.spice]]
+        foreach {corner temp} {tt 27 ss_cold -40 ff_hot 85 tt -40 tt 85} {
+            append table [format "%-8s %4d C %14.6g\n" $corner $temp \
+                [resistance ${resistor}_${corner}_$temp [combined_header $corner $temp] \
+                    $resistor $netlist]]
+        }
     }
 
     # sweep resistors with the card's coefficients, once with the body's tc1

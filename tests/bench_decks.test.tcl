@@ -10,6 +10,7 @@ set figure_names {
     bypass     {bypass_off_na bypass_on_ua}
     matching_p {ratio_p_error_pct pair_p_offset_mv}
     passives   {resistor_mohm capacitor_pf}
+    feedback   {resistor_mohm}
 }
 
 # 400 fingers of 26.84 um, in mm
@@ -272,6 +273,33 @@ harness::case "passives: a missing vdd stops the run" {
     harness::stopped [run_deck passives missing_vdd "" [passive_cells {r 4e5} {c 0.3e-12}]] {vdd}
 }
 
+# feedback
+proc feedback_cells {resistor} {
+    return ".subckt hres_w035_sq1405_s45 A B SUB\n[branch r A B $resistor].ends\n"
+}
+harness::case "feedback: 0.5 and 0.45 MOhm read back" {
+    foreach ohm {5e5 4.5e5} {
+        set result [run_deck feedback readback_$ohm $header [feedback_cells [list r $ohm]]]
+        harness::near [expr {$ohm / 1e6}] [figure $result resistor_mohm] 1e-6
+    }
+}
+harness::case "feedback: 0.99 nA through the resistor stops the run" {
+    harness::stopped [run_deck feedback resistor_0n99 $header [feedback_cells {i 0.99e-9}]] \
+        {no current through the resistor}
+}
+harness::case "feedback: 1.01 nA through the resistor still reads" {
+    set result [run_deck feedback resistor_1n01 $header [feedback_cells {i 1.01e-9}]]
+    harness::near [expr {0.01 / 1.01e-9 / 1e6}] [figure $result resistor_mohm] 1e-4
+}
+harness::case "feedback: an open resistor stops the run" {
+    harness::stopped [run_deck feedback open_resistor $header [feedback_cells ""]] {no current through the resistor}
+}
+harness::case "feedback: a missing cell or vdd stops the run" {
+    harness::stopped [run_deck feedback missing_cell $header ".subckt hres_w035_sq1404_s45 A B SUB\nrr A B 5e5\n.ends\n"] \
+        {unknown subckt}
+    harness::stopped [run_deck feedback missing_vdd "" [feedback_cells {r 5e5}]] {vdd}
+}
+
 # the log is read by matching::simulate and matching::figure, and
 # tests/matching_bench.test.tcl holds their cases of a garbled, empty,
 # missing or doubled figure, a failed run and a missing ngspice
@@ -335,6 +363,14 @@ harness::case "passives: schematic at tt against 0.5007 MOhm and 0.2000 pF" {
     set hand_mohm [expr {230 * 2177 / 1e6}]
     harness::near $hand_mohm $resistor [expr {0.02 * $hand_mohm}]
     harness::near 0.2000 $capacitor [expr {0.01 * 0.2000}]
+}
+
+# the hand figure of tests/xres.test.tcl for the same cell
+harness::case "feedback: schematic at tt against 0.4999 MOhm" {
+    set result [run_deck feedback schematic_tt [tt_header] [schematic hres_w035_sq1405_s45]]
+    set resistor [figure $result resistor_mohm]
+    puts [format "  resistor %.5f MOhm" $resistor]
+    harness::near 0.49986 $resistor [expr {0.001 * 0.49986}]
 }
 
 harness::case "matching_p: schematic at tt within 2 % of 3/4 and without offset" {

@@ -29,7 +29,9 @@ harness::case "a missing cell gives no capacitance" {
     harness::refused {ngspice exited|no farad} {passives::capacitance c_missing stand_in ""}
 }
 harness::case "the sweep's resistors and capacitors are found, an unknown generator is refused" {
-    harness::equal 1 [expr {[llength [passives::cells xres]] >= 1 && [llength [passives::cells mimcap]] >= 1}]
+    foreach generator {xres hres mimcap} {
+        harness::equal 1 [expr {[llength [passives::cells $generator]] >= 1}]
+    }
     harness::refused {the sweep has no nokit cell} {passives::cells nokit}
 }
 

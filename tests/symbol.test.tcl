@@ -58,6 +58,7 @@ set cells {
     t_pair     {arotile::cc_pair t_pair -nf 1}
     t_cap      {arotile::mimcap t_cap -w 4 -l 4}
     t_res      {arotile::xres t_res -w 0.35 -squares 20}
+    t_hres     {arotile::hres t_hres -w 0.35 -squares 20}
 }
 foreach {cell command} $cells {
     harness::case "$cell: symbol pins are the .subckt ports in order" {

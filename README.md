@@ -6,7 +6,7 @@ The first block is the active voltage-doubling rectifier of the unbalanced-biase
 
 ## Library
 
-The primitives are generators of the Tcl package `arotile`: a multi-finger transistor, a switch array with body ties, guard rings and the isolated p-well, a ratioed mirror with dummies, a common-centroid pair, a MIM capacitor and a precision poly resistor, for nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Each writes a Magic layout, the netlist that the layout must match and an xschem symbol whose pins are the netlist's ports, so that testbenches and block schematics place the same cells that the layouts hold. The sweep in `primitives/sweep.tcl` holds every generator at its smallest size, at the sizes the rectifier needs and at the edges of the range that it accepts, and signoff holds every one of these cells to the kit's DRC, to LVS and to extraction. `doc/reference.md` is the library's reference manual, with every option, the sweep's edge cells and the figures of the switch and matching benches.
+The primitives are generators of the Tcl package `arotile`: a multi-finger transistor, a switch array with body ties, guard rings and the isolated p-well, a ratioed mirror with dummies, a common-centroid pair, a MIM capacitor and precision poly resistors in res_xhigh_po and res_high_po, for nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Each writes a Magic layout, the netlist that the layout must match and an xschem symbol whose pins are the netlist's ports, so that testbenches and block schematics place the same cells that the layouts hold. The sweep in `primitives/sweep.tcl` holds every generator at its smallest size, at the sizes the rectifier needs and at the edges of the range that it accepts, and signoff holds every one of these cells to the kit's DRC, to LVS and to extraction. `doc/reference.md` is the library's reference manual, with every option, the sweep's edge cells and the figures of the switch and matching benches.
 
 ## Commands
 
@@ -49,7 +49,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/bias.md` | the bias's reference, with its currents, wake-up supplies and the quiescent current |
 | `primitives/` | the sweep and its build script |
 | `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, and the run of both comparators fed from the bias |
-| `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p and passives for the families' own rows, offset, comparator, bias and quiescent for the rectifier's, and biased for the study), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
+| `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p, passives and feedback for the families' own rows, offset, comparator, bias and quiescent for the rectifier's, and biased for the study), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
 | `cace/` | the CACE datasheet of the primitives and its templates, which wrap the testbenches |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
