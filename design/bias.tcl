@@ -277,6 +277,11 @@ proc bias::draw {} {
     route NS metal3 $signal [list [list [mid xr A x] [mid xm24 S y]] [mid xr A]] {xm24 S} {xr A}
     design::label NS metal3 [mid xr A x] [arotile::place::middle [mid xm24 S y] [mid xr A y]]
 
+    # the resistors' fold joints
+    foreach name {xr xrf1 xrf2} {
+        inner_labels $name
+    }
+
     # FD: on metal 2 from M23's drain pad over to the right-hand channel
     # and down to the follower's drain
     set x [from_right xm23 D $signal]

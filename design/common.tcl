@@ -1,5 +1,5 @@
 namespace eval design {
-    namespace export box mid route gate_centre inverters drain_and_gate taps cells nets finish stage_link feedback
+    namespace export box mid route gate_centre inverters drain_and_gate taps cells nets finish stage_link feedback inner_labels
 
     # widths and spaces in nm
     variable signal 400
@@ -42,6 +42,17 @@ proc design::label {net layer x y} {
     # command fails without a message when called as ::label, so it runs
     # at the global level
     uplevel #0 [list label $net c $layer]
+}
+
+# Every inner net that an instance's cell labels, such as a resistor's
+# fold joints, is named again in the top cell as INSTANCE_NET, the name it
+# has in the flattened schematic. Extraction flattens the block and keeps
+# only the top cell's labels.
+proc design::inner_labels {name} {
+    foreach entry [arotile::place::labels $name] {
+        lassign $entry net layer x1 y1 x2 y2
+        label ${name}_$net $layer [arotile::place::middle $x1 $x2] [arotile::place::middle $y1 $y2]
+    }
 }
 
 proc design::port {ports name layer x1 y1 x2 y2} {
@@ -151,9 +162,19 @@ proc design::stage_link {p_row} {
     route Y metal1 $signal [list [mid xm9 G] [list $tie [mid xm10 G y]]] {xm9 G} {xm10 G}
 }
 
-# F: resistor end B straight across to the capacitor's bottom plate
+# F: resistor end B straight across to the capacitor's bottom plate. Y:
+# resistor end A along its column to the level of the input stage's PMOS
+# drain, and across to it. Both nets and the resistor's joints are labelled
+# for the benches' probes.
 proc design::feedback {} {
     variable signal
     set x [expr {[lindex [box xcap BOT] 2] - $signal / 2}]
-    route F metal3 $signal [list [mid xres B] [list $x [mid xres B y]]] {xres B} {xcap BOT}
+    set y [mid xres B y]
+    route F metal3 $signal [list [mid xres B] [list $x $y]] {xres B} {xcap BOT}
+    label F metal3 $x $y
+
+    set corner [list [mid xres A x] [mid xm8 D y]]
+    route Y metal3 $signal [list [mid xres A] $corner [mid xm8 D]] {xres A} {xm8 D}
+    label Y metal3 {*}$corner
+    inner_labels xres
 }

@@ -5,7 +5,7 @@ namespace eval ubc_p {
                 {DA IBP1 GA IBP1 SA VDD DB A GB IBP1 SB VS B VDD}
         xmirror mr_n5v_w2_l4_nf2_r2to2_cc mirror  {-type nfet_g5v0d10v5 -w 2 -l 4 -nf 2 -ratio 2:2 -placement centroid}
                 {IN A OUT IBP2 S GND B GND}
-        xres    xres_w035_sq194           xres    {-w 0.35 -squares 194}
+        xres    hres_w035_sq1405_s45      hres    {-w 0.35 -squares 1405 -segment 45}
                 {A Y B F SUB GND}
         xcap    mim_w10_l10               mimcap  {-w 10 -l 10}
                 {TOP A BOT F}
@@ -135,9 +135,7 @@ proc ubc_p::draw {} {
     route IBP2 metal3 $signal [list [list $x $y] [list $x $half]]
     port IBP2 metal3 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {2 * $signal}]
 
-    # Y, and resistor end A over the output stage's PMOS
     stage_link $p_row
-    route Y metal3 $signal [list [mid xres A] [list [mid xres A x] [mid xm8 D y]] [mid xm8 D]] {xres A} {xm8 D}
 
     # OUT: output stage's drains, round the outer side
     set x [expr {min([lindex [arotile::place::extent xm9] 0], [lindex [arotile::place::extent xm10] 0]) - $output}]

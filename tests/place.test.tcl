@@ -257,4 +257,49 @@ harness::case "the block records its generator and parameters, and writes no net
     }
 }
 
+# inner labels: a resistor's fold joints, placed upright and turned a
+# quarter, and named again in the block's top cell by design::inner_labels
+source [file join $root design common.tcl]
+set resistor hres_w035_sq20_s3
+arotile::place::cell $resistor hres -w 0.35 -squares 20 -segment 3
+harness::case "an instance's inner labels move with it" {
+    arotile::place::begin t_joints
+    arotile::place::instance xr $resistor 0 0
+    # the ring lies 0.77 um outside the segments; J1 ends the first segment
+    # at its top, J2 the second at its bottom
+    harness::equal {{J1 metal1 770 5105 1120 7265} {J2 metal1 1600 770 1950 2930}} [arotile::place::labels xr]
+}
+harness::case "an instance's inner labels turn with it" {
+    arotile::place::instance xq $resistor 20000 0 90
+    lassign [arotile::place::pin xq A] - a_x1 a_y1 a_x2 a_y2
+    lassign [lindex [arotile::place::labels xq] 1] name layer x1 y1 x2 y2
+    harness::equal J2 $name
+    harness::equal [list [expr {$a_x2 - $a_x1}] [expr {$a_y2 - $a_y1}]] [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    harness::equal {0 830} [list [expr {abs($x1 - $a_x1)}] [expr {abs($y1 - $a_y1)}]]
+}
+harness::case "a cell without inner labels gives none" {
+    arotile::place::instance xn $nmos 40000 0
+    harness::equal {} [arotile::place::labels xn]
+}
+# Signoff extracts a flattened copy that keeps the top cell's labels only,
+# and so does this case.
+harness::case "the block names each joint as the flattened schematic does" {
+    design::inner_labels xr
+    design::inner_labels xq
+    arotile::place::port A 1 metal1 {*}[lrange [arotile::place::pin xr A] 1 end]
+    arotile::place::finish t_joints test {}
+    load t_joints -silent
+    flatten -nolabels -dotoplabels t_joints_flat
+    set netlist [extracted t_joints_flat 1]
+    set nodes {}
+    dict for {name line} [lines_of $netlist {X[0-9]+}] {
+        if {[string match "*res_high_po*" [lindex $line end]]} {
+            lappend nodes {*}[lrange $line 0 1]
+        }
+    }
+    foreach joint {xr_J1 xr_J2 xq_J1 xq_J2} {
+        harness::equal 2 [llength [lsearch -all -exact $nodes $joint]]
+    }
+}
+
 exit [harness::finish]

@@ -42,7 +42,7 @@ C {lab_pin.sym} -80 540 0 0 {name=l21 lab=Y}
 C {lab_pin.sym} 80 520 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 80 540 0 1 {name=l23 lab=VDD}
 T {positive feedback from the common-source stage to the shared gate} -80 590 0 0 0.2 0.2 {}
-C {xres_w035_sq194.sym} 0 640 0 0 {name=xres}
+C {hres_w035_sq1405_s45.sym} 0 640 0 0 {name=xres}
 C {lab_pin.sym} -80 640 0 0 {name=l24 lab=Y}
 C {lab_pin.sym} -80 660 0 0 {name=l25 lab=F}
 C {lab_pin.sym} 80 640 0 1 {name=l26 lab=GND}

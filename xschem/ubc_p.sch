@@ -48,7 +48,7 @@ C {lab_pin.sym} -80 660 0 0 {name=l25 lab=Y}
 C {lab_pin.sym} 80 640 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 80 660 0 1 {name=l27 lab=VDD}
 T {positive feedback from the common-source stage to the mirror input} -80 710 0 0 0.2 0.2 {}
-C {xres_w035_sq194.sym} 0 760 0 0 {name=xres}
+C {hres_w035_sq1405_s45.sym} 0 760 0 0 {name=xres}
 C {lab_pin.sym} -80 760 0 0 {name=l28 lab=Y}
 C {lab_pin.sym} -80 780 0 0 {name=l29 lab=F}
 C {lab_pin.sym} 80 760 0 1 {name=l30 lab=GND}

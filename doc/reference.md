@@ -11,7 +11,8 @@ arotile::switch_array ms1 -type nfet_g5v0d10v5 -w 6 -l 0.5 -nf 8 -columns 2
 arotile::mirror bias_3to4 -type nfet_g5v0d10v5 -w 3 -l 3 -ratio 3:4 -placement centroid
 arotile::cc_pair comp_in -type nfet_g5v0d10v5 -w 8 -l 2 -nf 2 -pattern abba
 arotile::mimcap c_fb -w 9.85 -l 9.85
-arotile::xres r_fb -w 0.69 -squares 230
+arotile::xres r_bias -w 0.35 -squares 530
+arotile::hres r_fb -w 0.35 -squares 1405 -segment 45
 ```
 
 ## Transistor
@@ -128,9 +129,9 @@ The longer side may be at most 20 times the shorter (capm.6), and the 1 um minim
 
 Magic also extracts the metal 4 strap over the bottom plate as a capacitance between TOP and BOT, as if the MIM layer did not shield it. With the wiring that signoff extracts, the 0.2 pF cell reads 210.9 fF against the 200.0 fF of its netlist (5.4 %), the 30 um cell 1902 fF against 1818 fF (4.6 %), and the smallest cell 17 % more, at 1 MHz and tt in `tclsh studies/passives.tcl`.
 
-## Precision resistor
+## Precision resistors
 
-`arotile::xres CELL` draws a sky130_fd_pr__res_xhigh_po folded into segments side by side. Its ports are the two ends A and B and the substrate terminal SUB, all on metal 1.
+`arotile::xres CELL` draws a sky130_fd_pr__res_xhigh_po of about 2 kOhm a square and `arotile::hres CELL` a sky130_fd_pr__res_high_po of about 325 Ohm a square, each folded into segments side by side. Both are drawn by the same code and differ only in Magic's body layer (uhrpoly and xhrpoly) and in the kit subcircuit that their netlist lines name, so their options, ranges and refusals are the same. Their ports are the two ends A and B and the substrate terminal SUB, all on metal 1.
 
 | Option | Values | Default |
 |---|---|---|
@@ -140,7 +141,9 @@ Magic also extracts the metal 4 strap over the bottom plate as a capacitance bet
 
 The body is cut into the fewest segments whose l is at most `-segment`. Their lengths differ by 5 nm at most and add up to exactly the squares times the width. The segments stand 0.48 um apart (poly.9), each between two contact heads of 2.16 um (licon.1c), and metal 1 straps join the heads at the top and the bottom in turn. A is the lower head of the first segment and B the free head of the last. Each body is drawn 0.16 um shorter than its l, because Magic adds 0.08 um at each end when it extracts the device. A closed p+ ring 0.48 um from the poly ties the substrate under the resistor and is SUB, the model's third terminal. In a block, SUB is joined to the ground of the other substrate taps, because signoff's LVS shorts two ports that both tap the substrate. LVS does not compare a resistor's third terminal, so a wrong SUB in a netlist goes unseen.
 
-The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 with the segment's l, which is what Magic extracts. Every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (1.474 MOhm against 1.431 MOhm, 3 % high, at 200 segments of 1 um in `tclsh studies/passives.tcl`), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the resistance by 15 % either way (575.6 and 425.5 kOhm for the 0.5 MOhm cell at ss_cold and ff_hot, against 500.6 kOhm at tt, in the same study).
+Each fold joint carries its netlist name (J1, J2 and on) as a label on the metal 1 of the head that ends its segment. The label is no port. Signoff flattens a block before it extracts it and keeps only the labels of the top cell, so every block names its resistors' joints again in its top cell with `design::inner_labels`, as INSTANCE_J1 and on, which is the name that the flattened schematic gives them (`xres_J1` to `xres_J10` in the comparators, `xr_J1`, `xrf1_J1` and `xrf2_J1` and on in the bias). A bench can therefore probe v(xcomp.xres.j1) on the extracted netlist as on the schematic, and `signoff extract signoff/rectifier.toml` names every joint of the three blocks.
+
+The netlist has one line per segment in series (A, J1, J2 and on to B), each a fixed-width kit subcircuit such as sky130_fd_pr__res_xhigh_po_0p69 or sky130_fd_pr__res_high_po_0p35 with the segment's l, which is what Magic extracts. In res_xhigh_po every segment adds two heads of 188.2/(weff + 1.41) Ohm and loses 0.059 um of l in the model. A single line over the whole length would simulate another resistor (1.474 MOhm against 1.431 MOhm, 3 % high, at 200 segments of 1 um in `tclsh studies/passives.tcl`), although LVS passes it, because it merges series resistors and compares their summed length. At tt the resistance is close to squares × 2000 Ohm × w/weff plus the heads, where weff = w − 0.056 um, less a further 0.023 um at 0.35 um. This gives 2582 Ohm per square at 0.35 um, 2177 Ohm at 0.69 um and less than 4 % over 2000 Ohm at the wider widths. The high and low resistor corners move the resistance by 15 % either way (575.6 and 425.5 kOhm for the 0.5 MOhm cell at ss_cold and ff_hot, against 500.6 kOhm at tt, in the same study).
 
 The combined kit, which signoff and the benches include, gives the body of res_xhigh_po no temperature coefficient in ngspice. The body's value is an expression of its own terminal voltages, and ngspice reads tc1 and tc2 of such a resistor only from the instance line, so the coefficients on its `.model resbody` card are dropped. The heads, whose value is a plain parameter, keep those of their card. A 0.35 um by 87.5 um line at tt and 10 mV reads 645.18, 645.18 and 645.17 kOhm at −40 °C, 27 °C and 85 °C in the combined kit, and 555.9, 500.6 and 462.5 kOhm in the kit's older `libs.tech/ngspice` library, which places tc1 = −1.47e-3 and tc2 = 2.7e-6 on the body's instance line (both from `tclsh studies/passives.tcl`). The two libraries also differ at 27 °C, because the combined model divides the sheet resistance by the effective width and the older one by the drawn width.
 
@@ -154,7 +157,17 @@ The two libraries do not agree on the coefficient either. The combined card writ
 
 Note that the simulated value is the body at 25 °C, so the corrected value at 27 °C lies 0.3 % or 0.5 % below it. Signoff simulates neither coefficient, so every figure that depends on this resistor at ss_cold or ff_hot must hold with either coefficient applied. A bias current set by the resistor is simulated too flat over temperature, and the bias work must allow for it.
 
-The generic model takes any width, and Magic extracts a body of another width as sky130_fd_pr__res_xhigh_po with its w, but the kit characterises only its five widths, so the generator refuses the others. The least l of a line, 0.5 um, is that of the kit's Magic device generator. The longest segment and the most segments are bounds of the generator's own, which keep the largest cell near 17,800 um².
+The res_high_po model is linear. Each segment has one head of 345.8 Ohm squares over weff + 0.156 um and a body of 325 Ohm a square over l + 0.247 um, where weff = w − 0.001 um, less a further 0.023 um at 0.35 um. At 0.35 um this gives 717.6 Ohm a segment and 348.8 Ohm a square at 30 °C. The body's coefficients (tc1 = 0.514e-3, tc2 = 1.22e-6 from 30 °C) sit on the model card of a plain resistor, so ngspice applies them in the combined kit, and the resistor has no voltage coefficient. This is why the comparators' feedback resistor is a res_high_po: the res_xhigh_po body falls to zero a little above 300 V across a 22.6 um segment in the combined kit, which let a transient run away at the comparator's feedback node. The feedback resistor `hres_w035_sq1405_s45`, 11 segments of 44.7 um at 0.35 um, reads these values from its netlist in `tclsh studies/passives.tcl`:
+
+| Corner | −40 °C | 27 °C | 85 °C |
+|---|---|---|---|
+| tt | 485.8 kOhm | 499.9 kOhm | 516.4 kOhm |
+| ss_cold | 535.0 kOhm | | |
+| ff_hot | | | 455.6 kOhm |
+
+The hand figure of the model gives 499.86 kOhm at tt and 27 °C, as `tests/xres.test.tcl` holds within 0.1 %.
+
+The generic models take any width, and Magic extracts a body of another width as sky130_fd_pr__res_xhigh_po or sky130_fd_pr__res_high_po with its w, but the kit characterises only its five widths, so the generators refuse the others. The least l of a line, 0.5 um, is that of the kit's Magic device generator for both resistors. The longest segment and the most segments are bounds of the generators' own, which keep the largest cell near 17,800 um².
 
 ## Body taps
 
@@ -178,7 +191,7 @@ The sweep in `primitives/sweep.tcl` names every instance that is signed off. Its
 | `signoff/transistors.toml` | `arotile::mos` and `arotile::guard_ring` | mos | fingers_on_one_line, no_deep_nwell |
 | `signoff/switches.toml` | `arotile::switch_array` | bypass | array_on_one_line, no_deep_nwell |
 | `signoff/matched.toml` | `arotile::mirror` and `arotile::cc_pair` | matching_p | mirror_ratio_turned_round, pair_gates_swapped |
-| `signoff/passives.toml` | `arotile::mimcap` and `arotile::xres` | passives | mimcap_plates_swapped, xres_fold_joint_missing |
+| `signoff/passives.toml` | `arotile::mimcap`, `arotile::xres` and `arotile::hres` | passives and feedback | mimcap_plates_swapped, xres_fold_joint_missing |
 
 A fault copy rebuilds and re-checks every cell of its configuration, whichever cell its patch touches, so the split keeps each copy to one family. no_deep_nwell changes the isolated p-well that both `arotile::mos` and `arotile::switch_array` draw, so it is planted in both families.
 
@@ -235,7 +248,7 @@ MIM capacitors are swept at the smallest, the 0.2 pF comparator feedback capacit
 | largest | `mim_w30_l30` | 30 by 30 um, 1.82 pF |
 | thinnest at the longest side | `mim_w1_l20` | 1 by 20 um, the 20:1 limit |
 
-Resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), the 0.5 MOhm comparator and bias resistor (`xres_w069_sq230`, 500.6 kOhm at tt in 7 segments), one resistor of each middle width and 40 MOhm for a 50 nA load at 2 V (`xres_w035_sq15494_s100`, 39.99 MOhm at tt in 55 segments). The 0.69 um body of the 0.5 MOhm resistor matches about twice as well as 0.35 um, in about three times the area. Their edges are these:
+The res_xhigh_po resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), a 0.5 MOhm resistor at 0.69 um (`xres_w069_sq230`, 500.6 kOhm at tt in 7 segments), one resistor of each middle width and 40 MOhm for a 50 nA load at 2 V (`xres_w035_sq15494_s100`, 39.99 MOhm at tt in 55 segments). The 0.69 um body of the 0.5 MOhm resistor matches about twice as well as 0.35 um, in about three times the area. Their edges are these:
 
 | Edge | Cell | Size |
 |---|---|---|
@@ -244,6 +257,16 @@ Resistors are swept at the smallest (`xres_w035_sq2`, 4.95 kOhm), the 0.5 MOhm c
 | most segments | `xres_w035_sq571_s1` | 200 segments of 1 um and 0.995 um |
 | longest segments | `xres_w035_sq2000_s100` | 7 segments of 100 um |
 | most squares | `xres_w035_sq57142_s100` | 200 segments of 100 um, 147 MOhm |
+
+The res_high_po resistors are swept at the smallest (`hres_w035_sq2`, 1.66 kOhm), the comparators' feedback resistor (`hres_w035_sq1405_s45`, 499.9 kOhm at tt in 11 segments) and one resistor of each middle width (`hres_w069_sq100`, `hres_w141_sq50`, `hres_w285_sq10`), with the same edges:
+
+| Edge | Cell | Size |
+|---|---|---|
+| widest body | `hres_w573_sq20` | 5 segments of 22.92 um at 5.73 um, 6.85 kOhm |
+| least resistance | `hres_w573_sq1` | 1 square of 5.73 um, 397 Ohm |
+| most segments | `hres_w035_sq571_s1` | 200 segments of 1 um and 0.995 um, 391.5 kOhm |
+| longest segments | `hres_w035_sq2000_s100` | 7 segments of 100 um, 703.2 kOhm |
+| most squares | `hres_w035_sq57142_s100` | 200 segments of 100 um, 20.09 MOhm |
 
 The resistances and capacitances are those of the netlists at tt in `tclsh studies/passives.tcl`, and the extraction of each resistor gives the same value within 0.001 % there.
 
@@ -340,8 +363,9 @@ Each family configuration holds rows of the project's own on a bench of its own,
 | `xschem/tb_matching_p.sch` | `cp_p5v_w14_l2_nf2_abba` | sigma of pair_p_offset_mv over 40 samples at tt | pair_p_offset_sigma | at most 1.65 mV, stretch |
 | `xschem/tb_passives.sch` | `xres_w069_sq230` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | comparator_resistor | 0.35 to 0.70 MOhm |
 | `xschem/tb_passives.sch` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
+| `xschem/tb_feedback.sch` | `hres_w035_sq1405_s45` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | feedback_resistor | 0.43 to 0.56 MOhm |
 
-The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistor). The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the four netlisted decks on stand-in cells and on the schematic netlists at tt.
+The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The res_xhigh_po resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistors). The comparators' feedback resistor keeps its coefficient in the simulation and reads 0.535 MOhm at ss_cold and 0.456 MOhm at ff_hot, and its limits leave about 5 % beyond both, so a resistor drawn 6 % off its value fails at one corner or the other. The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the five netlisted decks on stand-in cells and on the schematic netlists at tt.
 
 The figures of `.ci/run` on a clean clone of bd9a3a7 (build/signoff/NAME/spec/values.csv) are these:
 
