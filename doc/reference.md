@@ -365,7 +365,7 @@ Each family configuration holds rows of the project's own on a bench of its own,
 | `xschem/tb_passives.sch` | `mim_w9p85_l9p85` | capacitor_pf at 1 MHz | comparator_capacitor | 0.17 to 0.25 pF |
 | `xschem/tb_feedback.sch` | `hres_w035_sq1405_s45` | resistor_mohm, 10 mV across it at vdd/2 with SUB at ground | feedback_resistor | 0.43 to 0.56 MOhm |
 
-The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The res_xhigh_po resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistors). The comparators' feedback resistor keeps its coefficient in the simulation and reads 0.535 MOhm at ss_cold and 0.456 MOhm at ff_hot, and its limits leave about 5 % beyond both, so a resistor drawn 6 % off its value fails at one corner or the other. The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the five netlisted decks on stand-in cells and on the schematic netlists at tt.
+The transistor limits are the hand figures of 3.6 and 12.2 kOhm um with the 25 % and 30 % that `tests/sim_point.test.tcl` allows around them. The bypass limit is a twentieth of the bypass share of the reverse charge (0.5 % of about 40 nC a cycle, 0.2 uA on average). The res_xhigh_po resistor's span holds at both resistor corners with either of the temperature coefficients that the simulation drops (see Precision resistors). The comparators' feedback resistor keeps its coefficient in the simulation and reads 0.4999, 0.5350 and 0.4556 MOhm at tt, ss_cold and ff_hot on its extracted netlist (`signoff run signoff/passives.toml --only spec,faults` on ad42691), and its limits leave about 5 % beyond both extremes, so a resistor drawn 6 % off its value fails at one corner or the other. The PMOS mirror and pair are the ratio and input devices planned for COMP2, held to the same 1 % as the reference mirror and to COMP2's spread budget of 1.65 mV. The run stops with an error and prints no figure when a transistor passes under 1 mA, when the bypass array passes under 10 nA as a diode at Vgs = 0 with 0.1 V forward (bypass_on_ua, printed), when a matching branch passes under 10 nA or a diode-connected node falls below ground, and when the resistor or the capacitor passes no current. `tests/bench_decks.test.tcl` runs the five netlisted decks on stand-in cells and on the schematic netlists at tt.
 
 The figures of `.ci/run` on a clean clone of bd9a3a7 (build/signoff/NAME/spec/values.csv) are these:
 
