@@ -10,6 +10,8 @@ BENCHES_switches = bypass
 BENCHES_matched = matching_p
 BENCHES_passives = passives
 BENCHES_rectifier = offset comparator quiescent bias
+# benches that only the studies run
+BENCHES_studies = runaway
 NETLIST = tclsh scripts/netlist.tcl build/benches
 
 # blocks drawn from the primitives, each with its xschem schematic
@@ -36,7 +38,7 @@ build: tools
 	$(MAGIC) primitives/build.tcl </dev/null
 	$(MAGIC) design/build.tcl </dev/null
 	tclsh scripts/netlist.tcl -block build/spice $(BLOCKS:%=xschem/%.sch)
-	$(NETLIST) $(foreach config,$(PRIMITIVES) rectifier,$(BENCHES_$(config):%=xschem/tb_%.sch))
+	$(NETLIST) $(foreach config,$(PRIMITIVES) rectifier studies,$(BENCHES_$(config):%=xschem/tb_%.sch))
 
 # one configuration's cells, as its fault copies rebuild them
 $(addprefix build-,$(PRIMITIVES)): build-%: tools

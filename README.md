@@ -48,7 +48,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/comparators.md` | the comparators' reference, with their budgets and figures |
 | `doc/bias.md` | the bias's reference, with its currents, wake-up supplies and the quiescent current |
 | `primitives/` | the sweep and its build script |
-| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, and the run of both comparators fed from the bias |
+| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, the run of both comparators fed from the bias, and the runaway of the doubler's transient against a control from the cells of 0c58dd9 (record in `studies/runaway.txt`) |
 | `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p and passives for the families' own rows, offset, comparator, bias and quiescent for the rectifier's, and biased for the study), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
 | `cace/` | the CACE datasheet of the primitives and its templates, which wrap the testbenches |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
