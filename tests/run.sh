@@ -40,6 +40,7 @@ run_suite bench_decks tclsh tests/bench_decks.test.tcl
 run_suite passives tclsh tests/passives.test.tcl
 run_suite native_leakage tclsh tests/native_leakage.test.tcl
 run_suite cace_agree tclsh tests/cace_agree.test.tcl
+run_suite options tclsh tests/options.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
 run_suite watch_nodes tclsh tests/watch_nodes.test.tcl
 run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
@@ -48,6 +49,7 @@ run_suite bias_bench tclsh tests/bias_bench.test.tcl
 run_suite quiescent_agree tclsh tests/quiescent_agree.test.tcl
 run_suite offset_agree tclsh tests/offset_agree.test.tcl
 run_suite comparator_topology tclsh tests/comparator_topology.test.tcl
+run_suite runaway tclsh tests/runaway.test.tcl
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
