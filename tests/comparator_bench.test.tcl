@@ -150,6 +150,21 @@ harness::case "delay: an output that turns on again within the window stops the 
     harness::stopped [run_bench comparator again_n [stand_ins relapse_n 69u]] {COMP1 turns on again after turning off}
     harness::stopped [run_bench comparator again_p [stand_ins relapse_p 69u]] {COMP2 turns on again after turning off}
 }
+# COMP1's output falls through vdd/2 between two samples 0.69 ns apart, the
+# first 0.8 mV above it, as it did after extraction at ff_hot under gear;
+# meas keeps seven digits of the crossing, which then lies before that sample
+harness::case "delay: a sample just above vdd/2 at the crossing is no second turn-on" {
+    set edge {.subckt ubc_n VS OUT IBN1 IBN2 VDD GND
+rbias1 IBN1 GND 10meg
+rbias2 IBN2 GND 10meg
+rf F GND 1meg
+vshape shape GND pwl(0 0 1n 2 20.8u 2 20.82627143u 1.0008 20.82696576u 0.7 20.9u 0)
+bout OUT GND v = v(VS, GND) < -15m ? v(VDD, GND) : v(VDD, GND) / 2 * v(shape)
+.ends
+}
+    set result [run_bench comparator edge_sample "[without ubc_n]$edge"]
+    harness::near 0.821 [figure $result delay_n_us] 0.001
+}
 harness::case "delay: an output that turns on again after the window still reads" {
     set result [run_bench comparator again_later [stand_ins lag_n [lag_for 1.5e-6] lag_p [lag_for 4e-6] \
         relapse_n 71u relapse_p 71u]]

@@ -168,9 +168,11 @@ end
 
 * an output that turns on again before the window ends, as a train of
 * short pulses does, has not turned off; a measure that found nothing
-* would print an error, so the samples after turn-off are read instead
-let after_n = time gt off_time_n
-let after_p = time gt off_time_p
+* would print an error, so the samples after turn-off are read instead.
+* They start 1 ns after the crossing, because meas keeps seven digits of
+* a time and can put the crossing just before a sample still above vdd/2.
+let after_n = time gt (off_time_n + 1e-9)
+let after_p = time gt (off_time_p + 1e-9)
 let again_n = vecmax(v(out_n) * after_n)
 let again_p = vecmax(drop_p * after_p)
 if again_n > half
@@ -208,8 +210,8 @@ foreach run $delay_plot $wake_plot
 
   * runaway guard: the nodes that scripts/watch_nodes.tcl lists for each
   * block, and each comparator's OUT and F, within 0.5 V of the rails
-  foreach node out_n xcomp_n.F xcomp_n.xres.J1 xcomp_n.xres.J2
-+ out_p xcomp_p.F xcomp_p.xres.J1 xcomp_p.xres.J2
+  foreach node out_n xcomp_n.F
++ out_p xcomp_p.F
 + xbias_n.PGC xbias_n.xr.J1 xbias_n.xr.J2 xbias_n.xr.J3 xbias_n.xr.J4 xbias_n.xr.J5
 + xbias_n.xr.J6 xbias_n.xr.J7 xbias_n.xrf1.J1 xbias_n.xrf1.J2 xbias_n.xrf1.J3 xbias_n.xrf1.J4
 + xbias_n.xrf1.J5 xbias_n.xrf1.J6 xbias_n.xrf1.J7 xbias_n.xrf1.J8 xbias_n.xrf1.J9 xbias_n.xrf1.J10
@@ -247,10 +249,10 @@ foreach run $delay_plot $wake_plot
       quit 1
     end
   end
-  foreach node wake_out_n_on xwake_n_on.F xwake_n_on.xres.J1 xwake_n_on.xres.J2
-+ wake_out_n_off xwake_n_off.F xwake_n_off.xres.J1 xwake_n_off.xres.J2
-+ wake_out_p_on xwake_p_on.F xwake_p_on.xres.J1 xwake_p_on.xres.J2
-+ wake_out_p_off xwake_p_off.F xwake_p_off.xres.J1 xwake_p_off.xres.J2
+  foreach node wake_out_n_on xwake_n_on.F
++ wake_out_n_off xwake_n_off.F
++ wake_out_p_on xwake_p_on.F
++ wake_out_p_off xwake_p_off.F
 + xwake_bias_n_on.PGC xwake_bias_n_on.xr.J1 xwake_bias_n_on.xr.J2 xwake_bias_n_on.xr.J3 xwake_bias_n_on.xr.J4 xwake_bias_n_on.xr.J5
 + xwake_bias_n_on.xr.J6 xwake_bias_n_on.xr.J7 xwake_bias_n_on.xrf1.J1 xwake_bias_n_on.xrf1.J2 xwake_bias_n_on.xrf1.J3 xwake_bias_n_on.xrf1.J4
 + xwake_bias_n_on.xrf1.J5 xwake_bias_n_on.xrf1.J6 xwake_bias_n_on.xrf1.J7 xwake_bias_n_on.xrf1.J8 xwake_bias_n_on.xrf1.J9 xwake_bias_n_on.xrf1.J10

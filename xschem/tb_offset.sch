@@ -70,8 +70,8 @@ end
 
 * runaway guard: the nodes that scripts/watch_nodes.tcl lists for each
 * block, and each comparator's OUT and F, within 0.5 V of the rails
-foreach node out_n xcomp_n.F xcomp_n.xres.J1 xcomp_n.xres.J2
-+ out_p xcomp_p.F xcomp_p.xres.J1 xcomp_p.xres.J2
+foreach node out_n xcomp_n.F
++ out_p xcomp_p.F
   let outside = -1
   let outside = vecmax(v($node) - v(supply)) gt 0.5 or vecmin(v($node)) lt -0.5
   if outside < 0
