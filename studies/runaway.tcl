@@ -749,11 +749,16 @@ proc runaway::record {path} {
         append text [format "%-8s %-6s %-8s %5d %9d %7d %8d\n" {*}$key {*}[dict values $count]]
     }
     append text \n
+    set waiting 0
+    dict for {key count} $counts {
+        incr waiting [lindex [dict values $count] end]
+    }
+    set so_far [expr {$waiting > 0 ? " judged so far" : ""}]
     if {$control_runs > 0 && $control_runaways == 0} {
-        append text "The control showed no runaway in the [plural $control_runs run] judged so far, so\n"
+        append text "The control showed no runaway in the [plural $control_runs run]$so_far, so\n"
         append text "the study cannot show that the cells as drawn cure it.\n\n"
     } elseif {$control_runs > 0} {
-        append text "The control ran away in $control_runaways of the [plural $control_runs run] judged so far.\n\n"
+        append text "The control ran away in $control_runaways of the [plural $control_runs run]$so_far.\n\n"
     }
     append text "[join $lines \n]\n"
     write_text $path $text
