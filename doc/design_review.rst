@@ -21,7 +21,11 @@ try them, with sizes between the sweep's points and on a machine of two
 cores. Findings 38 to 40 were found while the testbenches, the symbols and
 the CACE datasheet of the primitives were built, findings 41 to 43 while
 the comparators were designed, and findings 44 to 46 while the bias was
-designed.
+designed. Findings 53 to 58 come from the review of the runaway change, which
+followed probes of the whole doubler and made the comparators' feedback
+resistors res_high_po. Findings 47 to 52, from the review of the bias, bench
+and budget change before it, are entered with the repair of the bias loop
+(issue 28), which brings their tests.
 
 The figures of a finding are those of the review, worked by hand or simulated
 on the PDK models, unless the status names a run of this project.
@@ -30,8 +34,9 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status column gives the state of main after the repair that brought the
-primitives' symbols, xschem testbenches, CACE datasheet and corner crossings.
+The status of findings 1 to 46 gives the state of main when each was entered,
+and that of findings 53 to 58 the state after the repair of the runaway at the
+comparators' feedback node.
 A test that is not written yet names the part of the work order that brings
 it:
 
@@ -859,3 +864,104 @@ Every row that a finding adds to the project's own configuration stands in
      - Row ratio_p, within 2 %, at every corner.
      - Open. -1.69, -1.23 and -2.11 % at tt, ss_cold and ff_hot on cb0a764
        (``rectifier:spec:ratio_p`` on ``signoff/pending``).
+   * - 53
+     - The runaway can recur at other nodes held only by res_xhigh_po and
+       capacitance
+     - serious
+     - In start mode MB2's gate hangs on a res_xhigh_po to VS and its own
+       gate capacitance, as F did. A runaway there turns MB2 on, and VOUT
+       reaches 1.2 V at the next VS peak while VOUT stays under its bound, the
+       VDD current stays positive and the comparators' outputs and F stay
+       inside the rails, so a false t_start_ms is printed.
+     - A resistor that must stay res_xhigh_po for its area keeps it. Every
+       node whose only DC path runs through res_xhigh_po is listed from the
+       block's netlist, and every transient testbench that holds the block
+       watches it and stops with no figure when it leaves the rails by more
+       than 0.5 V.
+     - ``scripts/watch_nodes.tcl`` and ``tests/watch_nodes.test.tcl``, which
+       fail when a transient testbench misses a listed node. The bench
+       tests' stand-ins 0.4 and 0.6 V past each rail. The startup and
+       restart benches watching MB2's gate come with parts 7 and 8.
+     - In place for the comparator, offset, bias and study benches. The
+       lister finds no such node in either comparator and 77 in the bias
+       (PGC and the joints of R and RF), each labelled in the layout so that
+       the extracted netlist names it.
+   * - 54
+     - CACE and the plain ngspice fallback integrate with the trapezoidal
+       rule
+     - serious
+     - gear and reltol = 1e-4 were set in no configuration, and
+       ``cace/spiceinit`` sets neither, so CACE's typical point in CI and
+       its crossings ran the rule under which VOUT climbed to 6.3 V and
+       ringing read as 1.7 % reverse charge.
+     - One file, ``signoff/options.spice``, holds both options. Every
+       configuration loads it through its ``[spice]`` include, every CACE
+       template includes it, and so does the plain ngspice header of the
+       tests and studies (``matching::header``).
+     - ``tests/options.test.tcl``, which reads the netlists that CACE writes
+       for the typical points. CACE against signoff on reverse_pct comes with
+       the rectifier's datasheet in part 10.
+     - In place. With the change the comparators' delays moved by under
+       0.4 % at tt and ss_cold (``signoff run signoff/rectifier.toml`` on
+       0c58dd9 and on aa840b3). At ff_hot that run stopped on the
+       comparator bench's check for a second turn-on, which read a sample a
+       few ps after the crossing of vdd/2, because meas keeps seven digits
+       of the crossing time. The check now starts 1 ns after the crossing,
+       with its case in ``tests/comparator_bench.test.tcl``.
+   * - 55
+     - The runaway study could not show the cure
+     - serious
+     - Once the cells are reshaped, a control of the same cells may show no
+       runaway, and a drawn result of none then proves nothing. No runaway in
+       24 runs still allows a rate of about 12 % at 95 % confidence, against
+       about 270 transients in each CI run, and the inverted-ratio copy,
+       which must print a figure, was left out.
+     - The study judges every node, runs 40 samples at each corner and 8
+       with the bias ratio inverted at the benches' step, and keeps a control
+       built from the cells of 0c58dd9.
+     - ``studies/runaway.tcl``, record in ``studies/runaway.txt``.
+     - In place. None of the 177 runs of the cells as drawn ran away (123 at
+       1 us, 27 inverted, 27 at 0.25 us), and the control ran away in 7 of
+       27, at COMP1's feedback resistor in each. With no runaway in the 150
+       runs at 1 us the rate there is under about 2 % at 95 % confidence.
+   * - 56
+     - The bias's cost target could not close the CI budget and was measured
+       at other settings
+     - serious
+     - 1.5 times the law stand-in's 0.96 s per simulated millisecond at
+       0.25 us is 1.44 s, over the 1.3 s budget before extraction, which made
+       the drawn-bias run 2.4 times slower.
+     - The runaway repair goes first, and the cost is measured at the
+       benches' settings and maximum step on the extracted netlists, with
+       the absolute figure written beside the budget.
+     - The benchmark of the bias repair (issue 28) in ``doc/bias.md``.
+     - Open until the bias repair.
+   * - 57
+     - The comparators' wake-up rows use a DC sweep that the drawn bias makes
+       unreliable
+     - serious
+     - wake_n and wake_p come from a DC sweep of VDD. Fed from the drawn
+       bias, a sweep that jumps to the false state of finding 44 prints a
+       false wake-up of 1.81 V, and a sweep cannot see a bias held off while
+       VDD rises (finding 51).
+     - Wake-up is measured with a slow transient ramp of VDD and again at
+       32 V/s.
+     - The wake-up bench of the comparator repair (issue 29) and its
+       stand-in that jumps.
+     - Open until the comparator repair. The rows still use the DC sweep
+       fed from the bias law.
+   * - 58
+     - A supply-current guard averaged over the whole run hides a late
+       runaway
+     - minor
+     - The control current is about 1.15 uA over 8 ms, 9.2 nC. A runaway
+       that sources 1.1 to 2.6 mA is hidden if it starts within the last 3.5
+       to 8.4 us.
+     - The guard averages over each period of the input, or each 10 us where
+       the input is a ramp or a step.
+     - Cases of ``tests/comparator_bench.test.tcl`` and
+       ``tests/bias_bench.test.tcl`` with stand-ins that source current into
+       the supply within one 10 us window of a longer run.
+     - In place for the comparator, offset, bias and study benches. The
+       conversion, startup and restart benches bring it per period with
+       parts 6 to 8.

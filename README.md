@@ -15,7 +15,7 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make, Python
 | Command | Does |
 |---|---|
 | `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, holds the comparators' offsets to Equation 4 and to the kit's mismatch and the quiescent current to a hand calculation (`make agree`), then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
-| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, and the tests of the passives and native leakage studies; the last line reads `N passed, N failed` |
+| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage and runaway studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
 
 The testbenches are xschem schematics, `xschem/tb_NAME.sch`, which the build netlists into the decks that signoff runs (`build/benches/tb_NAME.spice`); nobody edits a deck by hand. Every simulation that signoff or CACE runs, and every one under the plain ngspice header of the studies and tests (`matching::header` in `studies/matching.tcl`), loads `signoff/options.spice`, which sets the gear method and reltol = 1e-4, so no deck sets either itself. `cace/primitives.yaml` drives the switch and matching testbenches through CACE over five process files, both resistor and capacitor extremes, three temperatures and two supplies, on the schematic netlists and on signoff's extraction. `make cace-full` runs every point of it, which CI does not, and `doc/cace_primitives.md` holds the summary of that run. On a machine without CACE, `signoff sim` runs the same decks at signoff's corners with plain ngspice.
 

@@ -1,6 +1,6 @@
 # Comparators
 
-COMP1 (`ubc_n`) and COMP2 (`ubc_p`) are the common-gate comparators of the active diodes, after Section III.B of the unbalanced-biased comparator paper. COMP1 senses VS against ground and drives the gate of the NMOS switch MS1. COMP2 senses VS against VDD, which the rectifier joins to VOUT, and drives the gate of the PMOS switch MS2. Each has a common-gate input pair biased by unequal currents, a common-source stage, a push-pull driver, and a positive feedback loop of a 0.2 pF cap_mim_m3_1 and a 0.5 MOhm res_xhigh_po. The bias currents come in through pins from the bias circuit (doc/bias.md). Both cells are drawn from Arotile primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, their schematics are `xschem/ubc_n.sch` and `ubc_p.sch`, and both are cells of `signoff/rectifier.toml`, clean in DRC and LVS.
+COMP1 (`ubc_n`) and COMP2 (`ubc_p`) are the common-gate comparators of the active diodes, after Section III.B of the unbalanced-biased comparator paper. COMP1 senses VS against ground and drives the gate of the NMOS switch MS1. COMP2 senses VS against VDD, which the rectifier joins to VOUT, and drives the gate of the PMOS switch MS2. Each has a common-gate input pair biased by unequal currents, a common-source stage, a push-pull driver, and a positive feedback loop of a 0.2 pF cap_mim_m3_1 and a 0.5 MOhm res_high_po. The bias currents come in through pins from the bias circuit (doc/bias.md). Both cells are drawn from Arotile primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, their schematics are `xschem/ubc_n.sch` and `ubc_p.sch`, and both are cells of `signoff/rectifier.toml`, clean in DRC and LVS.
 
 ## Circuit
 
@@ -31,10 +31,27 @@ One unit is IR / 5, where IR = 1.4 VT ln 8 / R is the current of the bias circui
 | mirror | none | `mr_n5v_w2_l4_nf2_r2to2_cc`, nfet_g5v0d10v5 8 um / 4 um per device |
 | common-source stage | `n5v_w1_l1_nf1`, `p5v_w2_l050_nf1` | the same |
 | push-pull driver | `n5v_w2_l050_nf1`, `p5v_w4_l050_nf1` | the same |
-| feedback | `xres_w035_sq194` (0.5 MOhm), `mim_w10_l10` (0.2 pF) | the same |
-| area | 1,079.8 um² | 6,362.0 um² |
+| feedback | `hres_w035_sq1405_s45` (0.5 MOhm, res_high_po), `mim_w10_l10` (0.2 pF) | the same |
+| area | 1,464.0 um² | 6,362.0 um² |
 
 The input pairs are 8 times (COMP1) and 150 times (COMP2) the gate area of the paper's 8 um by 1 um inputs. COMP2's W/L of 300 sets its wake-up supply at ss_cold, where its diode-connected device needs about 0.9 V of source-to-gate voltage. Its gate length of 2 um gives each device 1200 um² of gate, so by the hand calculation of the next sections the pair adds only about 0.35 mV to COMP2's spread (12 mV um times sqrt(2 / 1200 um²), times 29.5 mV over 41.9 mV) and the mirror the rest. A pair of the same W/L at 1 um switches at +7.27 mV against +7.07 mV at ff_hot (same study), so the length is chosen for the spread and not for the offset.
+
+## Feedback resistor
+
+The feedback resistor from the common-source stage to F, the node that it shares with the capacitor, is `hres_w035_sq1405_s45`: a res_high_po of 1,405 squares at 0.35 um, folded into 11 segments of 44.7 um. It reads 499.9 kOhm at tt, 27 C, from the model equations and in ngspice (doc/reference.md), 535.0 and 455.6 kOhm at ss_cold and ff_hot after extraction (row feedback_resistor of `signoff/passives.toml`). The model is linear and keeps its own temperature coefficient in the combined library.
+
+Until 0c58dd9 the resistor was `xres_w035_sq194`, a res_xhigh_po of the same value in three segments. In the combined library the res_xhigh_po body is R0 (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)), so its value falls to zero a little above 300 V across a 22.6 um segment and is negative beyond. F is held only by the resistor and the capacitor, so a Newton step that overshoots at a comparator's turn-on can land in a state that the resistor itself sustains. In a transient of the whole doubler F then left for about 1e7 V, the comparator's VDD pin sourced milliamperes into VOUT, and the run printed figures that meant nothing. The res_high_po has no voltage coefficient, so the state does not exist. The change cost COMP1 384 um² of area, because its inverters moved beside the pair under the longer resistor, and it left COMP2's area unchanged.
+
+`studies/runaway.tcl` runs the doubler of the sweep's switch arrays of 112 and 352 um, COMP1, COMP2 and the drawn bias, with C1 and CS of 1 uF, 50 kOhm and Vp = 1.0 V for 8 cycles from VOUT 40 mV under 2 Vp, on the schematic netlists with gear and reltol = 1e-4, and judges every node of each run. A run has run away when a node leaves the range from 0.5 V below GND to 0.5 V above the highest of VOUT, VDD and VS, when VOUT passes the larger of 2 Vp and its start by 10 mV, or when ngspice stops early or on an error. The control is a copy built from the comparators and bias of 0c58dd9 (`tests/cases/runaway/`). The record `studies/runaway.txt` holds every run, and its counts on f7d90bb are these:
+
+| Set | Maximum step | Runs a corner | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| as drawn | 1 us | nominal and 40 samples | 0 | 0 | 0 |
+| as drawn, bias ratio inverted | 1 us | nominal and 8 samples | 0 | 0 | 0 |
+| as drawn | 0.25 us | nominal and 8 samples | 0 | 0 | 0 |
+| control, cells of 0c58dd9 | 1 us | nominal and 8 samples | 4 | 2 | 1 |
+
+In every run of the control that ran away, the worst node was inside the last segment of COMP1's feedback resistor, at up to 4e7 V, and VOUT reached 2.29 to 3.04 V. In every run of the cells as drawn the worst node was COMP1's input IBN2, which follows VS below ground before MS1 turns on. It went 0.13 to 0.17 V below ground (0.21 V with the ratio inverted), inside the 0.5 V margin. VCE and PCE of the nominal run at tt are 96.20 % and 96.55 %, and the inverted copy reads 6.6 to 14.4 % of reverse charge over its runs, so the study's bench sees that fault.
 
 ## Bias currents
 
@@ -52,42 +69,48 @@ At tt COMP1 takes 211 nA and COMP2 317 nA, both within the 0.35 uA that the quie
 
 `xschem/tb_offset.sch` (bench `offset`) ramps VS of each comparator by 40 mV in 2 ms from 30 mV on the conducting side, 0.02 mV/us, and prints offset_n_mv and offset_p_mv, the input (VS for COMP1, VS - VDD for COMP2) at which OUT first crosses vdd/2 towards off. Each OUT drives a gate equal to its switch, an nfet_g5v0d10v5 of 112 um and a pfet_g5v0d10v5 of 352 um at L = 0.5 um. The run stops with no figure when an output is not on before the ramp or never turns off.
 
-`xschem/tb_comparator.sch` (bench `comparator`) prints the turn-off delay and the wake-up supply of each. For the delay, VS steps in 10 ns from 30 mV on the conducting side to the current zero, and delay_n_us and delay_p_us run from the middle of the step to OUT crossing vdd/2. An output that turns on again within 50 us stops the run. For the wake-up supply, a DC sweep of VDD from 0.5 V to 2.0 V in 10 mV steps holds one copy of each comparator 30 mV on the conducting side and another at the current zero. A point is correct when both outputs lie within 10 % of VDD of their rails, and wake_n_v and wake_p_v are the step above the highest point that is not.
+`xschem/tb_comparator.sch` (bench `comparator`) prints the turn-off delay and the wake-up supply of each. For the delay, VS steps in 10 ns from 30 mV on the conducting side to the current zero, and delay_n_us and delay_p_us run from the middle of the step to OUT crossing vdd/2. An output that turns on again within 50 us stops the run. That search starts 1 ns after the crossing, because meas keeps seven digits of the crossing time and can place it a few ps before a sample still above vdd/2, which stopped COMP1's run at ff_hot once gear was set. For the wake-up supply, a DC sweep of VDD from 0.5 V to 2.0 V in 10 mV steps holds one copy of each comparator 30 mV on the conducting side and another at the current zero. A point is correct when both outputs lie within 10 % of VDD of their rails, and wake_n_v and wake_p_v are the step above the highest point that is not.
+
+Both transients are guarded against a numerical runaway. After each transient the deck holds every comparator's OUT and F, and every node that `scripts/watch_nodes.tcl` lists for a block of the bench (a node whose only DC path runs through res_xhigh_po), within 0.5 V of ground and of the supply at that instant, and it reads the charge that the supply delivers over every 10 us window. A node past its rail or a window with negative charge stops the run with no figure. The comparators hold no listed node since their feedback resistors became res_high_po.
 
 `tests/comparator_bench.test.tcl` runs both decks on behavioural stand-ins of known offset of each sign, known delay and known wake-up supply, and on cases that must stop the run. It also holds the stand-in bias to the hand calculation of its currents at tt and ss_cold.
 
 ## Budgets and results
 
-`signoff/rectifier.toml` holds the budgets as rows of the project's own next to the locked specification, and the figures below come from `signoff run signoff/rectifier.toml` inside `.ci/run` on a clean clone of 3f3922a, after extraction (build/signoff/rectifier/spec/values.csv).
+`signoff/rectifier.toml` holds the budgets as rows of the project's own next to the locked specification, and the figures below come from `signoff run signoff/rectifier.toml` on f7d90bb, after extraction (build/signoff/rectifier/spec/values.csv), with the res_high_po feedback resistors, gear and reltol = 1e-4.
 
 | Row | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| delay_n, turn-off delay of COMP1 | at most 3 us | 1.35 us | 2.35 us | 0.82 us |
-| delay_p, turn-off delay of COMP2 | at most 3 us | 1.68 us | 2.35 us | 1.25 us |
+| delay_n, turn-off delay of COMP1 | at most 3 us | 1.39 us | 2.43 us | 0.85 us |
+| delay_p, turn-off delay of COMP2 | at most 3 us | 1.67 us | 2.35 us | 1.26 us |
 | wake_n, wake-up supply of COMP1 | 0.95, 1.0 and 0.8 V | 0.73 V | 0.84 V | 0.64 V |
 | wake_p, wake-up supply of COMP2 | 0.95, 1.05 and 0.8 V | 0.79 V | 0.96 V | 0.69 V |
-| offset_n_nominal at vdd = 1.0 V | -25 to -4 mV | -10.35 mV | -6.81 mV | -12.61 mV |
-| offset_n_nominal at vdd = 2.0 V | -25 to -4 mV | -10.94 mV | -8.36 mV | -13.14 mV |
-| offset_p_nominal at vdd = 1.0 V | 4 to 25 mV | 12.45 mV | 14.85 mV | 12.93 mV |
-| offset_p_nominal at vdd = 2.0 V | 4 to 25 mV | 6.83 mV | 6.26 mV | 7.15 mV |
+| offset_n_nominal at vdd = 1.0 V | -25 to -4 mV | -10.34 mV | -6.69 mV | -12.60 mV |
+| offset_n_nominal at vdd = 2.0 V | -25 to -4 mV | -10.93 mV | -8.34 mV | -13.13 mV |
+| offset_p_nominal at vdd = 1.0 V | 4 to 25 mV | 12.44 mV | 14.84 mV | 12.93 mV |
+| offset_p_nominal at vdd = 2.0 V | 4 to 25 mV | 6.83 mV | 6.26 mV | 7.14 mV |
 
-At 1.0 V and ss_cold COMP1's figure is 1.55 mV nearer zero than at 2.0 V. Its common-source stage then runs from a PMOS below threshold, which most likely lags the ramp; the sign holds. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
+With the res_xhigh_po resistors and the trapezoidal rule (the same run on 0c58dd9), delay_n was 1.35, 2.35 and 0.82 us. The longer res_high_po line adds about 3 % to COMP1's delay at every corner, most likely through its capacitance to the substrate, and moves delay_p by under 0.3 % and the nominal offsets by at most 0.12 mV. gear alone moved the delays by under 0.4 % at tt and ss_cold (the same run on aa840b3).
+
+At 1.0 V and ss_cold COMP1's figure is 1.65 mV nearer zero than at 2.0 V. Its common-source stage then runs from a PMOS below threshold, which most likely lags the ramp; the sign holds. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
 
 ## Offset and mismatch
 
 The offset rows of the specification take 40 mismatch samples at tt. `make agree` (`scripts/offset_agree.tcl`) reads the same 40 logs, holds each mean to the ΔV script's value at 27 C, and each spread to a hand calculation from the kit's threshold mismatch constants (8.2 mV um for the nfet and 12 mV um for the pfet) and the gate slopes of the devices, within a ratio of 0.7 to 1.4 and with the same sign, which catches a factor of 2 and a swapped sign. The hand calculation takes the threshold difference of a pair as A sqrt(2 / (W L)) and refers it to the input through the source slope ηVT over the gate slope n UT (56.6 mV for the nfet pair and 41.9 mV for the pfet pair at 30 nA and tt), with COMP2's mirror added in quadrature.
 
-| Figure, tt, 40 samples | COMP1 | COMP2 |
+| Figure, tt, 40 samples (f7d90bb) | COMP1 | COMP2 |
 |---|---|---|
-| mean | -10.87 mV | +6.77 mV |
+| mean | -10.87 mV | +6.83 mV |
 | ΔV script (Equation 4) | -10.42 mV | +8.48 mV |
-| sigma | 1.01 mV | 1.17 mV |
+| sigma | 0.98 mV | 1.14 mV |
 | hand calculation | 0.93 mV | 1.12 mV |
 | budget | 2.0 mV | 1.65 mV |
-| worst sample | -8.89 mV | +4.28 mV |
-| mean + 3 sigma (COMP1), mean - 3 sigma (COMP2), stretch rows | -7.83 mV | +3.25 mV |
+| worst sample | -8.50 mV | +3.86 mV |
+| mean + 3 sigma (COMP1), mean - 3 sigma (COMP2), stretch rows | -7.93 mV | +3.40 mV |
 
-The same bench was run once with 40 samples at ss_cold, `signoff sim signoff/rectifier.toml offset --corner ss_cold` on the extracted netlists of 3f3922a:
+On 0c58dd9, with the res_xhigh_po resistors, the same run gave sigmas of 1.01 and 1.17 mV and bounds of -7.83 and +3.25 mV.
+
+The same bench was run once with 40 samples at ss_cold, `signoff sim signoff/rectifier.toml offset --corner ss_cold` on the extracted netlists of 3f3922a, with the res_xhigh_po resistors, and has not been run again since:
 
 | Figure, ss_cold, 40 samples | COMP1 | COMP2 |
 |---|---|---|
@@ -101,7 +124,7 @@ Every sample keeps its sign at both corners, and the spread is within the budget
 
 ## Corner crossings
 
-A one-off run of both benches at the corner crossings, `signoff sim studies/comparator_crossings.toml BENCH --corner NAME` on the extracted netlists of 3f3922a, gave the figures below, all at vdd = 2.0 V except ff_hot_1v0. Corners without a resistor and capacitor setting use the nominal files.
+A one-off run of both benches at the corner crossings, `signoff sim studies/comparator_crossings.toml BENCH --corner NAME` on the extracted netlists of 3f3922a, with the res_xhigh_po resistors and not run again since, gave the figures below, all at vdd = 2.0 V except ff_hot_1v0. Corners without a resistor and capacitor setting use the nominal files.
 
 | Corner | delay_n | delay_p | wake_n | wake_p | offset_n | offset_p |
 |---|---|---|---|---|---|---|
@@ -121,4 +144,4 @@ The highest wake-up supply of COMP2 is 1.00 V at sf and -40 C, within the 1.05 V
 
 ## Not covered yet
 
-The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.69 us (COMP1) and 3.20 us (COMP2) at ss_cold (doc/bias.md), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
+The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.76 us (COMP1) and 3.20 us (COMP2) at ss_cold (`signoff sim studies/bias_comparators.toml biased` on f7d90bb, after extraction), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
