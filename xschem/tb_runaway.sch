@@ -63,8 +63,7 @@ C {lab_pin.sym} 280 20 0 1 {name=p41 lab=ibn2}
 C {lab_pin.sym} 280 40 0 1 {name=p42 lab=ibp1}
 C {lab_pin.sym} 280 60 0 1 {name=p43 lab=ibp2}
 T {VOUT starts 40 mV under 2 Vp, C1 at Vp, both switches off} -460 300 0 0 0.3 0.3 {}
-C {code_shown.sym} -460 340 0 0 {name=start only_toplevel=false value=".ic v(vout)=1.96 v(vs)=1.0 v(gate_n)=0 v(gate_p)=1.96
-.options method=gear reltol=1e-4"}
+C {code_shown.sym} -460 340 0 0 {name=start only_toplevel=false value=".ic v(vout)=1.96 v(vs)=1.0 v(gate_n)=0 v(gate_p)=1.96"}
 C {code_shown.sym} 560 -520 0 0 {name=measure only_toplevel=false value="* max_step is set by the run's own .control section ahead of this one
 .control
 set num_threads=1
