@@ -42,7 +42,7 @@ The feedback resistor from the common-source stage to F, the node that it shares
 
 Until 0c58dd9 the resistor was `xres_w035_sq194`, a res_xhigh_po of the same value in three segments. In the combined library the res_xhigh_po body is R0 (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)), so its value falls to zero a little above 300 V across a 22.6 um segment and is negative beyond. F is held only by the resistor and the capacitor, so a Newton step that overshoots at a comparator's turn-on can land in a state that the resistor itself sustains. In a transient of the whole doubler F then left for about 1e7 V, the comparator's VDD pin sourced milliamperes into VOUT, and the run printed figures that meant nothing. The res_high_po has no voltage coefficient, so the state does not exist. The change cost COMP1 384 um² of area, because its inverters moved beside the pair under the longer resistor, and it left COMP2's area unchanged.
 
-`studies/runaway.tcl` runs the doubler of the sweep's switch arrays of 112 and 352 um, COMP1, COMP2 and the drawn bias, with C1 and CS of 1 uF, 50 kOhm and Vp = 1.0 V for 8 cycles from VOUT 40 mV under 2 Vp, on the schematic netlists with gear and reltol = 1e-4, and judges every node of each run. A run has run away when a node leaves the range from 0.5 V below GND to 0.5 V above the highest of VOUT, VDD and VS, when VOUT passes the larger of 2 Vp and its start by 10 mV, or when ngspice stops early or on an error. The control is a copy built from the comparators and bias of 0c58dd9 (`tests/cases/runaway/`). The record `studies/runaway.txt` holds every run, and its counts on f7d90bb are these:
+`studies/runaway.tcl` runs the doubler of the sweep's switch arrays of 112 and 352 um, COMP1, COMP2 and the drawn bias, with C1 and CS of 1 uF, 50 kOhm and Vp = 1.0 V for 8 cycles from VOUT 40 mV under 2 Vp, on the schematic netlists with gear and reltol = 1e-4, and judges every node of each run. A run has run away when a node leaves the range from 0.5 V below GND to 0.5 V above the highest of VOUT, VDD and VS, when VOUT passes the larger of 2 Vp and its start by 10 mV, or when ngspice stops early or on an error. The control is a copy built from the comparators and bias of 0c58dd9 (`tests/cases/runaway/`). The record `studies/runaway.txt` holds every run, and its counts on ce30bbc are these:
 
 | Set | Maximum step | Runs a corner | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
