@@ -312,10 +312,18 @@ harness::case "the bench netlists and its sine has the amplitude of 1 V" {
     set body [join [lrange [split [runaway::read_text $deck] \n] 1 end] \n]
     harness::near 1.0 [runaway::amplitude $body] 1e-12
     foreach pattern {{^vms1 ms1_source pgnd 0$} {^vms2 ms2_source vout 0$} {^vvdd vout vdd 0$} \
-        {^\.options method=gear reltol=1e-4$} {^tran \S+ 8m 0 \$max_step$} {^write runaway.raw$}} {
+        {^tran \S+ 8m 0 \$max_step$} {^write runaway.raw$}} {
         if {![regexp -line $pattern $body]} {
             error "no line /$pattern/"
         }
+    }
+
+    # the integration options come with the header from signoff/options.spice
+    if {[regexp -line -nocase {^\.options?\s} $body]} {
+        error "the bench sets options of its own"
+    }
+    if {![regexp {signoff/options\.spice} [runaway::header tt 0 1u]]} {
+        error "the run's header does not load signoff/options.spice"
     }
     harness::refused {no sine source} {runaway::amplitude "vsource source 0 1.0\n"}
 }
