@@ -17,20 +17,28 @@ namespace eval bias {
                 {D IBN2 G PGC S XN2 B VDD}
         xibn2   p5v_w20_l3_nf24_ring      mos     {-type pfet_g5v0d10v5 -w 20 -l 3 -nf 24 -guard 1}
                 {D XN2 G PG S VDD B VDD}
-        xm23    p5v_w20_l3_nf12_ring      mos     {-type pfet_g5v0d10v5 -w 20 -l 3 -nf 12 -guard 1}
+        xm23    p5v_w20_l050_nf13_ring    mos     {-type pfet_g5v0d10v5 -w 20 -l 0.5 -nf 13 -guard 1}
                 {D FD G PG S VDD B VDD}
-        xmirror mr_n5v_w2_l4_nf2_r4to9_cc mirror  {-type nfet_g5v0d10v5 -w 2 -l 4 -nf 2 -ratio 4:9 -placement centroid}
+        xmirror mr_n5v_w2_l8_nf2_r4to9_cc mirror  {-type nfet_g5v0d10v5 -w 2 -l 8 -nf 2 -ratio 4:9 -placement centroid}
                 {IN NG OUT IBP1 S GND B GND}
-        xm24    n5v_w8_l4_nf16            mos     {-type nfet_g5v0d10v5 -w 8 -l 4 -nf 16}
+        xm24    n5v_w8_l8_nf16            mos     {-type nfet_g5v0d10v5 -w 8 -l 8 -nf 16}
                 {D A G NG S NS B GND}
         xmf     n5v_w8_l1_nf1_iso         mos     {-type nfet_g5v0d10v5 -w 8 -l 1 -nf 1 -guard 1 -isolated 1}
                 {D FD G A S PG B PG NW VDD GR GND}
-        xr      xres_w035_sq530           xres    {-w 0.35 -squares 530}
+        xr      xres_w035_sq530_s100      xres    {-w 0.35 -squares 530 -segment 100}
                 {A NS B GND SUB GND}
-        xrf1    xres_w035_sq1400          xres    {-w 0.35 -squares 1400}
+        xrf1    xres_w035_sq420           xres    {-w 0.35 -squares 420}
                 {A PG B PGC SUB GND}
-        xrf2    xres_w035_sq8600_s60      xres    {-w 0.35 -squares 8600 -segment 60}
+        xrf2    xres_w035_sq2580_s60      xres    {-w 0.35 -squares 2580 -segment 60}
                 {A PGC B GND SUB GND}
+        xcc     mim_w30_l30               mimcap  {-w 30 -l 30}
+                {TOP A BOT PG}
+        xca1    mim_w30_l30               mimcap  {-w 30 -l 30}
+                {TOP A BOT GND}
+        xca2    mim_w30_l30               mimcap  {-w 30 -l 30}
+                {TOP A BOT GND}
+        xca3    mim_w30_l30               mimcap  {-w 30 -l 30}
+                {TOP A BOT GND}
     }
     variable ports {VDD GND IBN1 IBN2 IBP1 IBP2}
 
@@ -167,6 +175,18 @@ proc bias::draw {} {
     arotile::place::instance xrf1 [dict get $cells xrf1] $rf_x \
         [expr {[lindex [arotile::place::extent xrf2] 3] + $apart}] 90
 
+    # compensation caps in two columns right of RF, every top plate on A:
+    # the column's straps join up its right edge, and A's link runs
+    # through the bottom row's plates
+    set x [right_of xrf2]
+    set low [expr {$rail + $apart}]
+    foreach {bottom upper} {xca1 xcc xca2 xca3} {
+        arotile::place::instance $bottom [dict get $cells $bottom] $x $low
+        set y [expr {[lindex [arotile::place::extent $bottom] 3] + $apart}]
+        arotile::place::instance $upper [dict get $cells $upper] $x $y
+        set x [right_of $bottom]
+    }
+
     nets $parts
 
     # ground: one rail under every NMOS tap row and RF's ring, the mirror's
@@ -288,6 +308,26 @@ proc bias::draw {} {
     set low [mid xmf D y]
     route FD metal2 $signal [list [list $x [mid xm23 D y]] [list $fd_x [mid xm23 D y]] [list $fd_x $low] \
         [list [mid xmf D x] $low]] {xm23 D} {xmf D}
+
+    # compensation caps: A through the bottom row's plates and up each
+    # column's straps, their bottom plates to the ground rail, and PG
+    # across below the PGC tap to the cap on PG
+    route A metal4 $signal [list [list [mid xmf G x] $a_y] [list [mid xca2 TOP x] $a_y]] {} {xca2 TOP}
+    foreach {bottom upper} {xca1 xcc xca2 xca3} {
+        set x [mid $bottom TOP x]
+        route A metal4 $signal [list [list $x [mid $bottom TOP y]] [list $x [mid $upper TOP y]]] \
+            [list $bottom TOP] [list $upper TOP]
+    }
+    route GND metal1 $rail [list [list [mid xrf2 SUB x] $rail_y] [list [mid xca2 BOT x] $rail_y]]
+    foreach name {xca1 xca2} {
+        set x [mid $name BOT x]
+        arotile::place::via metal1 metal3 $x $rail_y $signal
+        route GND metal3 $signal [list [list $x $rail_y] [list $x [mid $name BOT y]]] {} [list $name BOT]
+    }
+    set x [mid xca2 BOT x]
+    route GND metal3 $signal [list [list $x [mid xca2 BOT y]] [list $x [mid xca3 BOT y]]] {xca2 BOT} {xca3 BOT}
+    set y [expr {[lindex [box xcc BOT] 1] + 2 * $signal}]
+    route PG metal3 $signal [list [list $pg_x $y] [list [mid xcc BOT x] $y]] {} {xcc BOT}
 
     # outputs: COMP1's up to the top edge, COMP2's source out to the right
     # edge on metal 4, the mirror's output down to the bottom edge

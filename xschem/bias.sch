@@ -24,22 +24,22 @@ C {lab_pin.sym} -80 120 0 0 {name=l8 lab=NG}
 C {lab_pin.sym} -80 140 0 0 {name=l9 lab=PGC}
 C {lab_pin.sym} 80 120 0 1 {name=l10 lab=X0}
 C {lab_pin.sym} 80 140 0 1 {name=l11 lab=VDD}
-C {mr_n5v_w2_l4_nf2_r4to9_cc.sym} 0 240 0 0 {name=xmirror}
+C {mr_n5v_w2_l8_nf2_r4to9_cc.sym} 0 240 0 0 {name=xmirror}
 C {lab_pin.sym} -80 240 0 0 {name=l12 lab=NG}
 C {lab_pin.sym} -80 260 0 0 {name=l13 lab=IBP1}
 C {lab_pin.sym} 80 240 0 1 {name=l14 lab=GND}
 C {lab_pin.sym} 80 260 0 1 {name=l15 lab=GND}
-C {n5v_w8_l4_nf16.sym} 0 360 0 0 {name=xm24}
+C {n5v_w8_l8_nf16.sym} 0 360 0 0 {name=xm24}
 C {lab_pin.sym} -80 360 0 0 {name=l16 lab=A}
 C {lab_pin.sym} -80 380 0 0 {name=l17 lab=NG}
 C {lab_pin.sym} 80 360 0 1 {name=l18 lab=NS}
 C {lab_pin.sym} 80 380 0 1 {name=l19 lab=GND}
-C {xres_w035_sq530.sym} 0 480 0 0 {name=xr}
+C {xres_w035_sq530_s100.sym} 0 480 0 0 {name=xr}
 C {lab_pin.sym} -80 480 0 0 {name=l20 lab=NS}
 C {lab_pin.sym} -80 500 0 0 {name=l21 lab=GND}
 C {lab_pin.sym} 80 480 0 1 {name=l22 lab=GND}
 T {gate drive without a PMOS diode: the isolated follower MF holds PG one VGS under A, fed by M23 and loaded by RF, whose tap PGC biases the cascodes} -80 550 0 0 0.2 0.2 {}
-C {p5v_w20_l3_nf12_ring.sym} 0 600 0 0 {name=xm23}
+C {p5v_w20_l050_nf13_ring.sym} 0 600 0 0 {name=xm23}
 C {lab_pin.sym} -80 600 0 0 {name=l23 lab=FD}
 C {lab_pin.sym} -80 620 0 0 {name=l24 lab=PG}
 C {lab_pin.sym} 80 600 0 1 {name=l25 lab=VDD}
@@ -51,11 +51,11 @@ C {lab_pin.sym} -80 760 0 0 {name=l29 lab=PG}
 C {lab_pin.sym} 80 720 0 1 {name=l30 lab=PG}
 C {lab_pin.sym} 80 740 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 80 760 0 1 {name=l32 lab=GND}
-C {xres_w035_sq1400.sym} 0 840 0 0 {name=xrf1}
+C {xres_w035_sq420.sym} 0 840 0 0 {name=xrf1}
 C {lab_pin.sym} -80 840 0 0 {name=l33 lab=PG}
 C {lab_pin.sym} -80 860 0 0 {name=l34 lab=PGC}
 C {lab_pin.sym} 80 840 0 1 {name=l35 lab=GND}
-C {xres_w035_sq8600_s60.sym} 0 960 0 0 {name=xrf2}
+C {xres_w035_sq2580_s60.sym} 0 960 0 0 {name=xrf2}
 C {lab_pin.sym} -80 960 0 0 {name=l36 lab=PGC}
 C {lab_pin.sym} -80 980 0 0 {name=l37 lab=GND}
 C {lab_pin.sym} 80 960 0 1 {name=l38 lab=GND}
@@ -90,3 +90,16 @@ C {lab_pin.sym} -80 1680 0 0 {name=l59 lab=IBP2}
 C {lab_pin.sym} -80 1700 0 0 {name=l60 lab=PGC}
 C {lab_pin.sym} 80 1680 0 1 {name=l61 lab=XP2}
 C {lab_pin.sym} 80 1700 0 1 {name=l62 lab=VDD}
+T {loop compensation: one MIM cap from A to PG and three from A to ground} -80 1750 0 0 0.2 0.2 {}
+C {mim_w30_l30.sym} 0 1800 0 0 {name=xcc}
+C {lab_pin.sym} -80 1800 0 0 {name=l63 lab=A}
+C {lab_pin.sym} 80 1800 0 1 {name=l64 lab=PG}
+C {mim_w30_l30.sym} 0 1860 0 0 {name=xca1}
+C {lab_pin.sym} -80 1860 0 0 {name=l65 lab=A}
+C {lab_pin.sym} 80 1860 0 1 {name=l66 lab=GND}
+C {mim_w30_l30.sym} 0 1920 0 0 {name=xca2}
+C {lab_pin.sym} -80 1920 0 0 {name=l67 lab=A}
+C {lab_pin.sym} 80 1920 0 1 {name=l68 lab=GND}
+C {mim_w30_l30.sym} 0 1980 0 0 {name=xca3}
+C {lab_pin.sym} -80 1980 0 0 {name=l69 lab=A}
+C {lab_pin.sym} 80 1980 0 1 {name=l70 lab=GND}

@@ -86,19 +86,10 @@ end
 
 * runaway guard: the nodes that scripts/watch_nodes.tcl lists for both
 * copies, within 0.5 V of their supplies and ground
-foreach node xbias.PGC xbias.xr.J1 xbias.xr.J2 xbias.xr.J3 xbias.xr.J4 xbias.xr.J5
-+ xbias.xr.J6 xbias.xr.J7 xbias.xrf1.J1 xbias.xrf1.J2 xbias.xrf1.J3 xbias.xrf1.J4
-+ xbias.xrf1.J5 xbias.xrf1.J6 xbias.xrf1.J7 xbias.xrf1.J8 xbias.xrf1.J9 xbias.xrf1.J10
-+ xbias.xrf1.J11 xbias.xrf1.J12 xbias.xrf1.J13 xbias.xrf1.J14 xbias.xrf1.J15 xbias.xrf1.J16
-+ xbias.xrf1.J17 xbias.xrf1.J18 xbias.xrf1.J19 xbias.xrf2.J1 xbias.xrf2.J2 xbias.xrf2.J3
-+ xbias.xrf2.J4 xbias.xrf2.J5 xbias.xrf2.J6 xbias.xrf2.J7 xbias.xrf2.J8 xbias.xrf2.J9
-+ xbias.xrf2.J10 xbias.xrf2.J11 xbias.xrf2.J12 xbias.xrf2.J13 xbias.xrf2.J14 xbias.xrf2.J15
-+ xbias.xrf2.J16 xbias.xrf2.J17 xbias.xrf2.J18 xbias.xrf2.J19 xbias.xrf2.J20 xbias.xrf2.J21
-+ xbias.xrf2.J22 xbias.xrf2.J23 xbias.xrf2.J24 xbias.xrf2.J25 xbias.xrf2.J26 xbias.xrf2.J27
-+ xbias.xrf2.J28 xbias.xrf2.J29 xbias.xrf2.J30 xbias.xrf2.J31 xbias.xrf2.J32 xbias.xrf2.J33
-+ xbias.xrf2.J34 xbias.xrf2.J35 xbias.xrf2.J36 xbias.xrf2.J37 xbias.xrf2.J38 xbias.xrf2.J39
-+ xbias.xrf2.J40 xbias.xrf2.J41 xbias.xrf2.J42 xbias.xrf2.J43 xbias.xrf2.J44 xbias.xrf2.J45
-+ xbias.xrf2.J46 xbias.xrf2.J47 xbias.xrf2.J48 xbias.xrf2.J49 xbias.xrf2.J50
+foreach node xbias.PGC xbias.xr.J1 xbias.xrf1.J1 xbias.xrf1.J2 xbias.xrf1.J3 xbias.xrf1.J4
++ xbias.xrf1.J5 xbias.xrf2.J1 xbias.xrf2.J2 xbias.xrf2.J3 xbias.xrf2.J4 xbias.xrf2.J5
++ xbias.xrf2.J6 xbias.xrf2.J7 xbias.xrf2.J8 xbias.xrf2.J9 xbias.xrf2.J10 xbias.xrf2.J11
++ xbias.xrf2.J12 xbias.xrf2.J13 xbias.xrf2.J14 xbias.xrf2.J15
   let outside = -1
   let outside = vecmax(v($node) - v(supply)) gt 0.5 or vecmin(v($node)) lt -0.5
   if outside < 0
@@ -110,19 +101,10 @@ foreach node xbias.PGC xbias.xr.J1 xbias.xr.J2 xbias.xr.J3 xbias.xr.J4 xbias.xr.
     quit 1
   end
 end
-foreach node xwake.PGC xwake.xr.J1 xwake.xr.J2 xwake.xr.J3 xwake.xr.J4 xwake.xr.J5
-+ xwake.xr.J6 xwake.xr.J7 xwake.xrf1.J1 xwake.xrf1.J2 xwake.xrf1.J3 xwake.xrf1.J4
-+ xwake.xrf1.J5 xwake.xrf1.J6 xwake.xrf1.J7 xwake.xrf1.J8 xwake.xrf1.J9 xwake.xrf1.J10
-+ xwake.xrf1.J11 xwake.xrf1.J12 xwake.xrf1.J13 xwake.xrf1.J14 xwake.xrf1.J15 xwake.xrf1.J16
-+ xwake.xrf1.J17 xwake.xrf1.J18 xwake.xrf1.J19 xwake.xrf2.J1 xwake.xrf2.J2 xwake.xrf2.J3
-+ xwake.xrf2.J4 xwake.xrf2.J5 xwake.xrf2.J6 xwake.xrf2.J7 xwake.xrf2.J8 xwake.xrf2.J9
-+ xwake.xrf2.J10 xwake.xrf2.J11 xwake.xrf2.J12 xwake.xrf2.J13 xwake.xrf2.J14 xwake.xrf2.J15
-+ xwake.xrf2.J16 xwake.xrf2.J17 xwake.xrf2.J18 xwake.xrf2.J19 xwake.xrf2.J20 xwake.xrf2.J21
-+ xwake.xrf2.J22 xwake.xrf2.J23 xwake.xrf2.J24 xwake.xrf2.J25 xwake.xrf2.J26 xwake.xrf2.J27
-+ xwake.xrf2.J28 xwake.xrf2.J29 xwake.xrf2.J30 xwake.xrf2.J31 xwake.xrf2.J32 xwake.xrf2.J33
-+ xwake.xrf2.J34 xwake.xrf2.J35 xwake.xrf2.J36 xwake.xrf2.J37 xwake.xrf2.J38 xwake.xrf2.J39
-+ xwake.xrf2.J40 xwake.xrf2.J41 xwake.xrf2.J42 xwake.xrf2.J43 xwake.xrf2.J44 xwake.xrf2.J45
-+ xwake.xrf2.J46 xwake.xrf2.J47 xwake.xrf2.J48 xwake.xrf2.J49 xwake.xrf2.J50
+foreach node xwake.PGC xwake.xr.J1 xwake.xrf1.J1 xwake.xrf1.J2 xwake.xrf1.J3 xwake.xrf1.J4
++ xwake.xrf1.J5 xwake.xrf2.J1 xwake.xrf2.J2 xwake.xrf2.J3 xwake.xrf2.J4 xwake.xrf2.J5
++ xwake.xrf2.J6 xwake.xrf2.J7 xwake.xrf2.J8 xwake.xrf2.J9 xwake.xrf2.J10 xwake.xrf2.J11
++ xwake.xrf2.J12 xwake.xrf2.J13 xwake.xrf2.J14 xwake.xrf2.J15
   let outside = -1
   let outside = vecmax(v($node) - v(wake_supply)) gt 0.5 or vecmin(v($node)) lt -0.5
   if outside < 0
