@@ -276,7 +276,8 @@ proc bias_tc::limit {rows figure corner} {
 }
 
 proc bias_tc::within {value min max} {
-    if {![string is double -strict $value]} {
+    # string is double takes nan and inf
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "'$value' is not a number"
     }
     return [expr {($min eq "" || $value >= $min) && ($max eq "" || $value <= $max)}]
@@ -438,6 +439,9 @@ proc bias_tc::figures {results} {
     }
     dict for {case corners} $figures {
         dict for {corner values} $corners {
+            if {![dict exists $values ns_v]} {
+                continue
+            }
             set ns [dict get $values ns_v]
             set ir [dict get $values ir_na]
             if {!($ir > 0)} {

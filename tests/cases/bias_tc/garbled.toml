@@ -1,0 +1,4 @@
+[[spec]]
+name = "quiescent"
+figure = "quiescent.iq_ua"
+max = "two"
