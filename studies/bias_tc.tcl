@@ -511,8 +511,8 @@ proc bias_tc::write_record {figures coefficients resistor line_count} {
     append text "bench's operating point, every output at half the supply, and r_mohm is the\n"
     append text "quotient. The output currents, ratio errors and wake_ir_v come from the bias\n"
     append text "bench, iq_ua from the quiescent bench with the comparators as drawn. The\n"
-    append text "limits are the spec rows of [join $limit_files { and }], and a figure\n"
-    append text "past its row is marked FAIL.\n\n"
+    append text "limits are the spec rows of\n[join $limit_files { and }],\n"
+    append text "and a figure past its row is marked FAIL.\n\n"
 
     append text [format "%-12s %-8s %-16s %-13s" figure corner row limit]
     foreach case $cases {
