@@ -130,7 +130,8 @@ setplot $guarded
 
 * 90 % time of each copy: IR must stay at or above 90 % of its final value
 * once it gets there. The time is interpolated between the last point
-* under and the first point at or above.
+* under and the first point at or above. The last point is never short of
+* itself, so a copy that never starts is caught by the 1 mV bound.
 let index = vector(points)
 let last = points - 1
 foreach copy ramp step
@@ -147,10 +148,6 @@ foreach copy ramp step
   end
   let short = drop lt 0.9 * final
   let first = vecmin(index + points * short)
-  if first > last
-    echo \\"error: bias start bench: IR of x\{$copy\} never reaches 90 % of its final value\\"
-    quit 1
-  end
   let after = vecmax(short * (index + 1))
   if after > first
     echo \\"error: bias start bench: IR of x\{$copy\} falls back under 90 % of its final value\\"
@@ -169,7 +166,7 @@ let crossing_step = time[before_step] + share_step * (time[first_step] - time[be
 let ramp = v(ramp_supply)
 let v_ramp_v = ramp[before_ramp] + share_ramp * (ramp[first_ramp] - ramp[before_ramp])
 if crossing_step < 1m
-  echo \\"error: bias start bench: IR of xstep is within 90 % of its final value before the step\\"
+  echo \\"error: bias start bench: IR of xstep is at 90 % of its final value before the step\\"
   quit 1
 end
 let t_ramp_ms = 1e3 * crossing_ramp
