@@ -40,6 +40,8 @@ COMP1's sources lie side by side in one row, and M21 and M22 form a common-centr
 
 `xschem/tb_bias.sch` (bench `bias`) holds every output at half the supply and prints the four currents and the errors of IBN2 : IBN1 and IBP2 : IBP1 against 4 : 3 (ratio_n_pct, ratio_p_pct). A second copy has its supply ramped from 0 V to 2 V over 40 ms, and wake_ir_v is the supply at the last time that the voltage across R lies more than 10 % under its value at the end. The ramp of 0.05 V/ms is faster than a cold start, which brings VOUT from 0.9 to 1.0 V in about 3 ms. `tests/bias_bench.test.tcl` runs the bench on a behavioural stand-in of known currents, ratios of each sign and known wake-up edges, and on cases that must stop the run. `tests/comparator_bench.test.tcl` runs the study bench `xschem/tb_biased.sch` on the comparators' stand-ins in the same way. A DC sweep of VDD is not used, because in a run on an earlier layout of this bias it jumped at 1.8 V and ss_cold to a solution with R's top 0.84 V below ground.
 
+`xschem/tb_bias_start.sch` (bench `bias_start`) holds two copies of the bias, each from its own supply and with every output held at half that supply. The first supply rises from 0 V at 32 V/s to 1.2 V, which is about the rate at which the passive start raises VDD. The second sits at 0.3 V, with every node at its operating point there, and steps to 1.2 V within 1 us at 1 ms, because a restart begins from a partly discharged supply. Both then stay at 1.2 V until 50 ms, so that IR has settled when its final value is read across R. t_ramp_ms and t_step_us are the times from the start of the ramp and from the step after which IR stays at or above 90 % of its final value, and v_ramp_v is the ramp's supply at t_ramp_ms. A copy whose IR falls back under 90 %, ends with less than 1 mV across R or cannot be read stops the run. The bench carries the same runaway and supply guards as `bias`, and no specification row judges its figures yet. `tests/bias_start_bench.test.tcl` runs it on a behavioural stand-in whose IR climbs linearly from a known supply, with plateaus and dips on either side of 90 %, and on cases that must stop the run.
+
 `xschem/tb_quiescent.sch` (bench `quiescent`) holds three copies of the bias and both comparators at VDD = vdd with VS at 0.25, 0.5 and 0.75 vdd, each from its own supply, and prints iq_ua, the largest current into VDD. It is an operating point, because the VNEG keeper that the averaging over ten keeper periods is meant for is not built yet. `tests/quiescent_bench.test.tcl` runs it on behavioural stand-ins of known current, with the largest current at each of the three points in turn, just past the limit, and with a missing current, which must stop the run.
 
 `make agree` runs `scripts/quiescent_agree.tcl` on signoff's values, which holds the tt figure to a hand calculation within 0.75 to 1.33 of it. By hand, IR = 1.4 VT ln 8 / R = 55.0 nA with R of 530 squares at 2580.8 Ohm each. With VS at 0.25 vdd the supply carries the core's 4 units, COMP1's 3 and 4, and COMP2's 4.5 through its input diode, while COMP2's 6 units stop because its input device is off. RF adds (2 - 0.8 V) / 25.8 MOhm = 46.5 nA, so the sum is 0.473 uA.
