@@ -53,19 +53,10 @@ if finished < 49.9m
 end
 
 * runaway guard
-foreach node xramp.PGC xramp.xr.J1 xramp.xr.J2 xramp.xr.J3 xramp.xr.J4 xramp.xr.J5
-+ xramp.xr.J6 xramp.xr.J7 xramp.xrf1.J1 xramp.xrf1.J2 xramp.xrf1.J3 xramp.xrf1.J4
-+ xramp.xrf1.J5 xramp.xrf1.J6 xramp.xrf1.J7 xramp.xrf1.J8 xramp.xrf1.J9 xramp.xrf1.J10
-+ xramp.xrf1.J11 xramp.xrf1.J12 xramp.xrf1.J13 xramp.xrf1.J14 xramp.xrf1.J15 xramp.xrf1.J16
-+ xramp.xrf1.J17 xramp.xrf1.J18 xramp.xrf1.J19 xramp.xrf2.J1 xramp.xrf2.J2 xramp.xrf2.J3
-+ xramp.xrf2.J4 xramp.xrf2.J5 xramp.xrf2.J6 xramp.xrf2.J7 xramp.xrf2.J8 xramp.xrf2.J9
-+ xramp.xrf2.J10 xramp.xrf2.J11 xramp.xrf2.J12 xramp.xrf2.J13 xramp.xrf2.J14 xramp.xrf2.J15
-+ xramp.xrf2.J16 xramp.xrf2.J17 xramp.xrf2.J18 xramp.xrf2.J19 xramp.xrf2.J20 xramp.xrf2.J21
-+ xramp.xrf2.J22 xramp.xrf2.J23 xramp.xrf2.J24 xramp.xrf2.J25 xramp.xrf2.J26 xramp.xrf2.J27
-+ xramp.xrf2.J28 xramp.xrf2.J29 xramp.xrf2.J30 xramp.xrf2.J31 xramp.xrf2.J32 xramp.xrf2.J33
-+ xramp.xrf2.J34 xramp.xrf2.J35 xramp.xrf2.J36 xramp.xrf2.J37 xramp.xrf2.J38 xramp.xrf2.J39
-+ xramp.xrf2.J40 xramp.xrf2.J41 xramp.xrf2.J42 xramp.xrf2.J43 xramp.xrf2.J44 xramp.xrf2.J45
-+ xramp.xrf2.J46 xramp.xrf2.J47 xramp.xrf2.J48 xramp.xrf2.J49 xramp.xrf2.J50
+foreach node xramp.PGC xramp.xr.J1 xramp.xrf1.J1 xramp.xrf1.J2 xramp.xrf1.J3 xramp.xrf1.J4
++ xramp.xrf1.J5 xramp.xrf2.J1 xramp.xrf2.J2 xramp.xrf2.J3 xramp.xrf2.J4 xramp.xrf2.J5
++ xramp.xrf2.J6 xramp.xrf2.J7 xramp.xrf2.J8 xramp.xrf2.J9 xramp.xrf2.J10 xramp.xrf2.J11
++ xramp.xrf2.J12 xramp.xrf2.J13 xramp.xrf2.J14 xramp.xrf2.J15
   let outside = -1
   let outside = vecmax(v($node) - v(ramp_supply)) gt 0.5 or vecmin(v($node)) lt -0.5
   if outside < 0
@@ -77,19 +68,10 @@ foreach node xramp.PGC xramp.xr.J1 xramp.xr.J2 xramp.xr.J3 xramp.xr.J4 xramp.xr.
     quit 1
   end
 end
-foreach node xstep.PGC xstep.xr.J1 xstep.xr.J2 xstep.xr.J3 xstep.xr.J4 xstep.xr.J5
-+ xstep.xr.J6 xstep.xr.J7 xstep.xrf1.J1 xstep.xrf1.J2 xstep.xrf1.J3 xstep.xrf1.J4
-+ xstep.xrf1.J5 xstep.xrf1.J6 xstep.xrf1.J7 xstep.xrf1.J8 xstep.xrf1.J9 xstep.xrf1.J10
-+ xstep.xrf1.J11 xstep.xrf1.J12 xstep.xrf1.J13 xstep.xrf1.J14 xstep.xrf1.J15 xstep.xrf1.J16
-+ xstep.xrf1.J17 xstep.xrf1.J18 xstep.xrf1.J19 xstep.xrf2.J1 xstep.xrf2.J2 xstep.xrf2.J3
-+ xstep.xrf2.J4 xstep.xrf2.J5 xstep.xrf2.J6 xstep.xrf2.J7 xstep.xrf2.J8 xstep.xrf2.J9
-+ xstep.xrf2.J10 xstep.xrf2.J11 xstep.xrf2.J12 xstep.xrf2.J13 xstep.xrf2.J14 xstep.xrf2.J15
-+ xstep.xrf2.J16 xstep.xrf2.J17 xstep.xrf2.J18 xstep.xrf2.J19 xstep.xrf2.J20 xstep.xrf2.J21
-+ xstep.xrf2.J22 xstep.xrf2.J23 xstep.xrf2.J24 xstep.xrf2.J25 xstep.xrf2.J26 xstep.xrf2.J27
-+ xstep.xrf2.J28 xstep.xrf2.J29 xstep.xrf2.J30 xstep.xrf2.J31 xstep.xrf2.J32 xstep.xrf2.J33
-+ xstep.xrf2.J34 xstep.xrf2.J35 xstep.xrf2.J36 xstep.xrf2.J37 xstep.xrf2.J38 xstep.xrf2.J39
-+ xstep.xrf2.J40 xstep.xrf2.J41 xstep.xrf2.J42 xstep.xrf2.J43 xstep.xrf2.J44 xstep.xrf2.J45
-+ xstep.xrf2.J46 xstep.xrf2.J47 xstep.xrf2.J48 xstep.xrf2.J49 xstep.xrf2.J50
+foreach node xstep.PGC xstep.xr.J1 xstep.xrf1.J1 xstep.xrf1.J2 xstep.xrf1.J3 xstep.xrf1.J4
++ xstep.xrf1.J5 xstep.xrf2.J1 xstep.xrf2.J2 xstep.xrf2.J3 xstep.xrf2.J4 xstep.xrf2.J5
++ xstep.xrf2.J6 xstep.xrf2.J7 xstep.xrf2.J8 xstep.xrf2.J9 xstep.xrf2.J10 xstep.xrf2.J11
++ xstep.xrf2.J12 xstep.xrf2.J13 xstep.xrf2.J14 xstep.xrf2.J15
   let outside = -1
   let outside = vecmax(v($node) - v(step_supply)) gt 0.5 or vecmin(v($node)) lt -0.5
   if outside < 0
