@@ -14,7 +14,7 @@ namespace eval quiescent_agree {
     variable temp_c 27
     variable ohm_per_square [expr {645.2e3 / 250}]
     variable r_squares 530
-    variable rf_squares 10000
+    variable rf_squares 3000
     variable supply 2.0
 
     # PMOS gate drive at one unit, read off the device curves at tt

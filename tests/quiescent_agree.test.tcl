@@ -13,7 +13,7 @@ harness::case "IR by hand is 1.4 VT ln 8 over 530 squares of 2580.8 Ohm" {
     set thermal [expr {8.617333262e-5 * 300.15}]
     lassign [quiescent_agree::hand] ir load total
     harness::near [expr {1e6 * 1.4 * $thermal * 2.0794415 / 1367824}] $ir 1e-5
-    harness::near [expr {1e6 * 1.2 / 25808000}] $load 1e-5
+    harness::near [expr {1e6 * 1.2 / 7742400}] $load 1e-5
     harness::near [expr {15.5 * $ir / 2 + $load}] $total 1e-9
 }
 harness::case "signoff's run at tt agrees, and the other corners are not read" {

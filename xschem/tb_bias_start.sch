@@ -40,8 +40,8 @@ C {code_shown.sym} 560 -320 0 0 {name=measure only_toplevel=false value=".contro
 set num_threads=1
 
 * The step comes 1 ms into the run and the ramp reaches 1.2 V at 37.5 ms.
-* The run ends 12.5 ms later, some 25 time constants of PG, whose PMOS
-* gates (about 20 pF) discharge only through RF (25.8 MOhm), so both
+* The run ends 12.5 ms later, some 80 time constants of PG, whose PMOS
+* gates (about 20 pF) discharge only through RF (7.7 MOhm), so both
 * copies have settled when their final values are read.
 let points = 0
 tran 10u 50m
