@@ -9,7 +9,7 @@ BENCHES_transistors = mos
 BENCHES_switches = bypass
 BENCHES_matched = matching_p
 BENCHES_passives = passives feedback
-BENCHES_rectifier = offset comparator quiescent bias
+BENCHES_rectifier = offset comparator quiescent bias loop
 # benches that only the studies run
 BENCHES_studies = runaway
 NETLIST = tclsh scripts/netlist.tcl build/benches
