@@ -47,6 +47,7 @@ run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
 run_suite quiescent_bench tclsh tests/quiescent_bench.test.tcl
 run_suite bias_bench tclsh tests/bias_bench.test.tcl
 run_suite bias_start_bench tclsh tests/bias_start_bench.test.tcl
+run_suite loop_bench tclsh tests/loop_bench.test.tcl
 run_suite quiescent_agree tclsh tests/quiescent_agree.test.tcl
 run_suite offset_agree tclsh tests/offset_agree.test.tcl
 run_suite comparator_topology tclsh tests/comparator_topology.test.tcl

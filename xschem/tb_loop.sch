@@ -70,7 +70,7 @@ foreach fraction 0.5 0.6 0.75 1.0
 
   * closed loop
   setplot new
-  ac dec 40 1 1g
+  ac dec 100 1 1g
   let points = length(v(xbias.a))
   if points < 2
     echo \\"error: loop bench: the closed-loop ac run did not run at $fraction vdd\\"
@@ -83,7 +83,7 @@ foreach fraction 0.5 0.6 0.75 1.0
   alterparam shunt=1
   reset
   setplot new
-  ac dec 40 1 1g
+  ac dec 100 1 1g
   let points = length(v(xbias.a))
   if points < 2
     echo \\"error: loop bench: the open-loop ac run did not run at $fraction vdd\\"
