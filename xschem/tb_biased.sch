@@ -212,32 +212,14 @@ foreach run $delay_plot $wake_plot
   * block, and each comparator's OUT and F, within 0.5 V of the rails
   foreach node out_n xcomp_n.F
 + out_p xcomp_p.F
-+ xbias_n.PGC xbias_n.xr.J1 xbias_n.xr.J2 xbias_n.xr.J3 xbias_n.xr.J4 xbias_n.xr.J5
-+ xbias_n.xr.J6 xbias_n.xr.J7 xbias_n.xrf1.J1 xbias_n.xrf1.J2 xbias_n.xrf1.J3 xbias_n.xrf1.J4
-+ xbias_n.xrf1.J5 xbias_n.xrf1.J6 xbias_n.xrf1.J7 xbias_n.xrf1.J8 xbias_n.xrf1.J9 xbias_n.xrf1.J10
-+ xbias_n.xrf1.J11 xbias_n.xrf1.J12 xbias_n.xrf1.J13 xbias_n.xrf1.J14 xbias_n.xrf1.J15 xbias_n.xrf1.J16
-+ xbias_n.xrf1.J17 xbias_n.xrf1.J18 xbias_n.xrf1.J19 xbias_n.xrf2.J1 xbias_n.xrf2.J2 xbias_n.xrf2.J3
-+ xbias_n.xrf2.J4 xbias_n.xrf2.J5 xbias_n.xrf2.J6 xbias_n.xrf2.J7 xbias_n.xrf2.J8 xbias_n.xrf2.J9
-+ xbias_n.xrf2.J10 xbias_n.xrf2.J11 xbias_n.xrf2.J12 xbias_n.xrf2.J13 xbias_n.xrf2.J14 xbias_n.xrf2.J15
-+ xbias_n.xrf2.J16 xbias_n.xrf2.J17 xbias_n.xrf2.J18 xbias_n.xrf2.J19 xbias_n.xrf2.J20 xbias_n.xrf2.J21
-+ xbias_n.xrf2.J22 xbias_n.xrf2.J23 xbias_n.xrf2.J24 xbias_n.xrf2.J25 xbias_n.xrf2.J26 xbias_n.xrf2.J27
-+ xbias_n.xrf2.J28 xbias_n.xrf2.J29 xbias_n.xrf2.J30 xbias_n.xrf2.J31 xbias_n.xrf2.J32 xbias_n.xrf2.J33
-+ xbias_n.xrf2.J34 xbias_n.xrf2.J35 xbias_n.xrf2.J36 xbias_n.xrf2.J37 xbias_n.xrf2.J38 xbias_n.xrf2.J39
-+ xbias_n.xrf2.J40 xbias_n.xrf2.J41 xbias_n.xrf2.J42 xbias_n.xrf2.J43 xbias_n.xrf2.J44 xbias_n.xrf2.J45
-+ xbias_n.xrf2.J46 xbias_n.xrf2.J47 xbias_n.xrf2.J48 xbias_n.xrf2.J49 xbias_n.xrf2.J50
-+ xbias_p.PGC xbias_p.xr.J1 xbias_p.xr.J2 xbias_p.xr.J3 xbias_p.xr.J4 xbias_p.xr.J5
-+ xbias_p.xr.J6 xbias_p.xr.J7 xbias_p.xrf1.J1 xbias_p.xrf1.J2 xbias_p.xrf1.J3 xbias_p.xrf1.J4
-+ xbias_p.xrf1.J5 xbias_p.xrf1.J6 xbias_p.xrf1.J7 xbias_p.xrf1.J8 xbias_p.xrf1.J9 xbias_p.xrf1.J10
-+ xbias_p.xrf1.J11 xbias_p.xrf1.J12 xbias_p.xrf1.J13 xbias_p.xrf1.J14 xbias_p.xrf1.J15 xbias_p.xrf1.J16
-+ xbias_p.xrf1.J17 xbias_p.xrf1.J18 xbias_p.xrf1.J19 xbias_p.xrf2.J1 xbias_p.xrf2.J2 xbias_p.xrf2.J3
-+ xbias_p.xrf2.J4 xbias_p.xrf2.J5 xbias_p.xrf2.J6 xbias_p.xrf2.J7 xbias_p.xrf2.J8 xbias_p.xrf2.J9
-+ xbias_p.xrf2.J10 xbias_p.xrf2.J11 xbias_p.xrf2.J12 xbias_p.xrf2.J13 xbias_p.xrf2.J14 xbias_p.xrf2.J15
-+ xbias_p.xrf2.J16 xbias_p.xrf2.J17 xbias_p.xrf2.J18 xbias_p.xrf2.J19 xbias_p.xrf2.J20 xbias_p.xrf2.J21
-+ xbias_p.xrf2.J22 xbias_p.xrf2.J23 xbias_p.xrf2.J24 xbias_p.xrf2.J25 xbias_p.xrf2.J26 xbias_p.xrf2.J27
-+ xbias_p.xrf2.J28 xbias_p.xrf2.J29 xbias_p.xrf2.J30 xbias_p.xrf2.J31 xbias_p.xrf2.J32 xbias_p.xrf2.J33
-+ xbias_p.xrf2.J34 xbias_p.xrf2.J35 xbias_p.xrf2.J36 xbias_p.xrf2.J37 xbias_p.xrf2.J38 xbias_p.xrf2.J39
-+ xbias_p.xrf2.J40 xbias_p.xrf2.J41 xbias_p.xrf2.J42 xbias_p.xrf2.J43 xbias_p.xrf2.J44 xbias_p.xrf2.J45
-+ xbias_p.xrf2.J46 xbias_p.xrf2.J47 xbias_p.xrf2.J48 xbias_p.xrf2.J49 xbias_p.xrf2.J50
++ xbias_n.PGC xbias_n.xr.J1 xbias_n.xrf1.J1 xbias_n.xrf1.J2 xbias_n.xrf1.J3 xbias_n.xrf1.J4
++ xbias_n.xrf1.J5 xbias_n.xrf2.J1 xbias_n.xrf2.J2 xbias_n.xrf2.J3 xbias_n.xrf2.J4 xbias_n.xrf2.J5
++ xbias_n.xrf2.J6 xbias_n.xrf2.J7 xbias_n.xrf2.J8 xbias_n.xrf2.J9 xbias_n.xrf2.J10 xbias_n.xrf2.J11
++ xbias_n.xrf2.J12 xbias_n.xrf2.J13 xbias_n.xrf2.J14 xbias_n.xrf2.J15
++ xbias_p.PGC xbias_p.xr.J1 xbias_p.xrf1.J1 xbias_p.xrf1.J2 xbias_p.xrf1.J3 xbias_p.xrf1.J4
++ xbias_p.xrf1.J5 xbias_p.xrf2.J1 xbias_p.xrf2.J2 xbias_p.xrf2.J3 xbias_p.xrf2.J4 xbias_p.xrf2.J5
++ xbias_p.xrf2.J6 xbias_p.xrf2.J7 xbias_p.xrf2.J8 xbias_p.xrf2.J9 xbias_p.xrf2.J10 xbias_p.xrf2.J11
++ xbias_p.xrf2.J12 xbias_p.xrf2.J13 xbias_p.xrf2.J14 xbias_p.xrf2.J15
     let outside = -1
     let outside = vecmax(v($node) - v(supply)) gt 0.5 or vecmin(v($node)) lt -0.5
     if outside < 0
@@ -253,58 +235,22 @@ foreach run $delay_plot $wake_plot
 + wake_out_n_off xwake_n_off.F
 + wake_out_p_on xwake_p_on.F
 + wake_out_p_off xwake_p_off.F
-+ xwake_bias_n_on.PGC xwake_bias_n_on.xr.J1 xwake_bias_n_on.xr.J2 xwake_bias_n_on.xr.J3 xwake_bias_n_on.xr.J4 xwake_bias_n_on.xr.J5
-+ xwake_bias_n_on.xr.J6 xwake_bias_n_on.xr.J7 xwake_bias_n_on.xrf1.J1 xwake_bias_n_on.xrf1.J2 xwake_bias_n_on.xrf1.J3 xwake_bias_n_on.xrf1.J4
-+ xwake_bias_n_on.xrf1.J5 xwake_bias_n_on.xrf1.J6 xwake_bias_n_on.xrf1.J7 xwake_bias_n_on.xrf1.J8 xwake_bias_n_on.xrf1.J9 xwake_bias_n_on.xrf1.J10
-+ xwake_bias_n_on.xrf1.J11 xwake_bias_n_on.xrf1.J12 xwake_bias_n_on.xrf1.J13 xwake_bias_n_on.xrf1.J14 xwake_bias_n_on.xrf1.J15 xwake_bias_n_on.xrf1.J16
-+ xwake_bias_n_on.xrf1.J17 xwake_bias_n_on.xrf1.J18 xwake_bias_n_on.xrf1.J19 xwake_bias_n_on.xrf2.J1 xwake_bias_n_on.xrf2.J2 xwake_bias_n_on.xrf2.J3
-+ xwake_bias_n_on.xrf2.J4 xwake_bias_n_on.xrf2.J5 xwake_bias_n_on.xrf2.J6 xwake_bias_n_on.xrf2.J7 xwake_bias_n_on.xrf2.J8 xwake_bias_n_on.xrf2.J9
-+ xwake_bias_n_on.xrf2.J10 xwake_bias_n_on.xrf2.J11 xwake_bias_n_on.xrf2.J12 xwake_bias_n_on.xrf2.J13 xwake_bias_n_on.xrf2.J14 xwake_bias_n_on.xrf2.J15
-+ xwake_bias_n_on.xrf2.J16 xwake_bias_n_on.xrf2.J17 xwake_bias_n_on.xrf2.J18 xwake_bias_n_on.xrf2.J19 xwake_bias_n_on.xrf2.J20 xwake_bias_n_on.xrf2.J21
-+ xwake_bias_n_on.xrf2.J22 xwake_bias_n_on.xrf2.J23 xwake_bias_n_on.xrf2.J24 xwake_bias_n_on.xrf2.J25 xwake_bias_n_on.xrf2.J26 xwake_bias_n_on.xrf2.J27
-+ xwake_bias_n_on.xrf2.J28 xwake_bias_n_on.xrf2.J29 xwake_bias_n_on.xrf2.J30 xwake_bias_n_on.xrf2.J31 xwake_bias_n_on.xrf2.J32 xwake_bias_n_on.xrf2.J33
-+ xwake_bias_n_on.xrf2.J34 xwake_bias_n_on.xrf2.J35 xwake_bias_n_on.xrf2.J36 xwake_bias_n_on.xrf2.J37 xwake_bias_n_on.xrf2.J38 xwake_bias_n_on.xrf2.J39
-+ xwake_bias_n_on.xrf2.J40 xwake_bias_n_on.xrf2.J41 xwake_bias_n_on.xrf2.J42 xwake_bias_n_on.xrf2.J43 xwake_bias_n_on.xrf2.J44 xwake_bias_n_on.xrf2.J45
-+ xwake_bias_n_on.xrf2.J46 xwake_bias_n_on.xrf2.J47 xwake_bias_n_on.xrf2.J48 xwake_bias_n_on.xrf2.J49 xwake_bias_n_on.xrf2.J50
-+ xwake_bias_n_off.PGC xwake_bias_n_off.xr.J1 xwake_bias_n_off.xr.J2 xwake_bias_n_off.xr.J3 xwake_bias_n_off.xr.J4 xwake_bias_n_off.xr.J5
-+ xwake_bias_n_off.xr.J6 xwake_bias_n_off.xr.J7 xwake_bias_n_off.xrf1.J1 xwake_bias_n_off.xrf1.J2 xwake_bias_n_off.xrf1.J3 xwake_bias_n_off.xrf1.J4
-+ xwake_bias_n_off.xrf1.J5 xwake_bias_n_off.xrf1.J6 xwake_bias_n_off.xrf1.J7 xwake_bias_n_off.xrf1.J8 xwake_bias_n_off.xrf1.J9 xwake_bias_n_off.xrf1.J10
-+ xwake_bias_n_off.xrf1.J11 xwake_bias_n_off.xrf1.J12 xwake_bias_n_off.xrf1.J13 xwake_bias_n_off.xrf1.J14 xwake_bias_n_off.xrf1.J15 xwake_bias_n_off.xrf1.J16
-+ xwake_bias_n_off.xrf1.J17 xwake_bias_n_off.xrf1.J18 xwake_bias_n_off.xrf1.J19 xwake_bias_n_off.xrf2.J1 xwake_bias_n_off.xrf2.J2 xwake_bias_n_off.xrf2.J3
-+ xwake_bias_n_off.xrf2.J4 xwake_bias_n_off.xrf2.J5 xwake_bias_n_off.xrf2.J6 xwake_bias_n_off.xrf2.J7 xwake_bias_n_off.xrf2.J8 xwake_bias_n_off.xrf2.J9
-+ xwake_bias_n_off.xrf2.J10 xwake_bias_n_off.xrf2.J11 xwake_bias_n_off.xrf2.J12 xwake_bias_n_off.xrf2.J13 xwake_bias_n_off.xrf2.J14 xwake_bias_n_off.xrf2.J15
-+ xwake_bias_n_off.xrf2.J16 xwake_bias_n_off.xrf2.J17 xwake_bias_n_off.xrf2.J18 xwake_bias_n_off.xrf2.J19 xwake_bias_n_off.xrf2.J20 xwake_bias_n_off.xrf2.J21
-+ xwake_bias_n_off.xrf2.J22 xwake_bias_n_off.xrf2.J23 xwake_bias_n_off.xrf2.J24 xwake_bias_n_off.xrf2.J25 xwake_bias_n_off.xrf2.J26 xwake_bias_n_off.xrf2.J27
-+ xwake_bias_n_off.xrf2.J28 xwake_bias_n_off.xrf2.J29 xwake_bias_n_off.xrf2.J30 xwake_bias_n_off.xrf2.J31 xwake_bias_n_off.xrf2.J32 xwake_bias_n_off.xrf2.J33
-+ xwake_bias_n_off.xrf2.J34 xwake_bias_n_off.xrf2.J35 xwake_bias_n_off.xrf2.J36 xwake_bias_n_off.xrf2.J37 xwake_bias_n_off.xrf2.J38 xwake_bias_n_off.xrf2.J39
-+ xwake_bias_n_off.xrf2.J40 xwake_bias_n_off.xrf2.J41 xwake_bias_n_off.xrf2.J42 xwake_bias_n_off.xrf2.J43 xwake_bias_n_off.xrf2.J44 xwake_bias_n_off.xrf2.J45
-+ xwake_bias_n_off.xrf2.J46 xwake_bias_n_off.xrf2.J47 xwake_bias_n_off.xrf2.J48 xwake_bias_n_off.xrf2.J49 xwake_bias_n_off.xrf2.J50
-+ xwake_bias_p_on.PGC xwake_bias_p_on.xr.J1 xwake_bias_p_on.xr.J2 xwake_bias_p_on.xr.J3 xwake_bias_p_on.xr.J4 xwake_bias_p_on.xr.J5
-+ xwake_bias_p_on.xr.J6 xwake_bias_p_on.xr.J7 xwake_bias_p_on.xrf1.J1 xwake_bias_p_on.xrf1.J2 xwake_bias_p_on.xrf1.J3 xwake_bias_p_on.xrf1.J4
-+ xwake_bias_p_on.xrf1.J5 xwake_bias_p_on.xrf1.J6 xwake_bias_p_on.xrf1.J7 xwake_bias_p_on.xrf1.J8 xwake_bias_p_on.xrf1.J9 xwake_bias_p_on.xrf1.J10
-+ xwake_bias_p_on.xrf1.J11 xwake_bias_p_on.xrf1.J12 xwake_bias_p_on.xrf1.J13 xwake_bias_p_on.xrf1.J14 xwake_bias_p_on.xrf1.J15 xwake_bias_p_on.xrf1.J16
-+ xwake_bias_p_on.xrf1.J17 xwake_bias_p_on.xrf1.J18 xwake_bias_p_on.xrf1.J19 xwake_bias_p_on.xrf2.J1 xwake_bias_p_on.xrf2.J2 xwake_bias_p_on.xrf2.J3
-+ xwake_bias_p_on.xrf2.J4 xwake_bias_p_on.xrf2.J5 xwake_bias_p_on.xrf2.J6 xwake_bias_p_on.xrf2.J7 xwake_bias_p_on.xrf2.J8 xwake_bias_p_on.xrf2.J9
-+ xwake_bias_p_on.xrf2.J10 xwake_bias_p_on.xrf2.J11 xwake_bias_p_on.xrf2.J12 xwake_bias_p_on.xrf2.J13 xwake_bias_p_on.xrf2.J14 xwake_bias_p_on.xrf2.J15
-+ xwake_bias_p_on.xrf2.J16 xwake_bias_p_on.xrf2.J17 xwake_bias_p_on.xrf2.J18 xwake_bias_p_on.xrf2.J19 xwake_bias_p_on.xrf2.J20 xwake_bias_p_on.xrf2.J21
-+ xwake_bias_p_on.xrf2.J22 xwake_bias_p_on.xrf2.J23 xwake_bias_p_on.xrf2.J24 xwake_bias_p_on.xrf2.J25 xwake_bias_p_on.xrf2.J26 xwake_bias_p_on.xrf2.J27
-+ xwake_bias_p_on.xrf2.J28 xwake_bias_p_on.xrf2.J29 xwake_bias_p_on.xrf2.J30 xwake_bias_p_on.xrf2.J31 xwake_bias_p_on.xrf2.J32 xwake_bias_p_on.xrf2.J33
-+ xwake_bias_p_on.xrf2.J34 xwake_bias_p_on.xrf2.J35 xwake_bias_p_on.xrf2.J36 xwake_bias_p_on.xrf2.J37 xwake_bias_p_on.xrf2.J38 xwake_bias_p_on.xrf2.J39
-+ xwake_bias_p_on.xrf2.J40 xwake_bias_p_on.xrf2.J41 xwake_bias_p_on.xrf2.J42 xwake_bias_p_on.xrf2.J43 xwake_bias_p_on.xrf2.J44 xwake_bias_p_on.xrf2.J45
-+ xwake_bias_p_on.xrf2.J46 xwake_bias_p_on.xrf2.J47 xwake_bias_p_on.xrf2.J48 xwake_bias_p_on.xrf2.J49 xwake_bias_p_on.xrf2.J50
-+ xwake_bias_p_off.PGC xwake_bias_p_off.xr.J1 xwake_bias_p_off.xr.J2 xwake_bias_p_off.xr.J3 xwake_bias_p_off.xr.J4 xwake_bias_p_off.xr.J5
-+ xwake_bias_p_off.xr.J6 xwake_bias_p_off.xr.J7 xwake_bias_p_off.xrf1.J1 xwake_bias_p_off.xrf1.J2 xwake_bias_p_off.xrf1.J3 xwake_bias_p_off.xrf1.J4
-+ xwake_bias_p_off.xrf1.J5 xwake_bias_p_off.xrf1.J6 xwake_bias_p_off.xrf1.J7 xwake_bias_p_off.xrf1.J8 xwake_bias_p_off.xrf1.J9 xwake_bias_p_off.xrf1.J10
-+ xwake_bias_p_off.xrf1.J11 xwake_bias_p_off.xrf1.J12 xwake_bias_p_off.xrf1.J13 xwake_bias_p_off.xrf1.J14 xwake_bias_p_off.xrf1.J15 xwake_bias_p_off.xrf1.J16
-+ xwake_bias_p_off.xrf1.J17 xwake_bias_p_off.xrf1.J18 xwake_bias_p_off.xrf1.J19 xwake_bias_p_off.xrf2.J1 xwake_bias_p_off.xrf2.J2 xwake_bias_p_off.xrf2.J3
-+ xwake_bias_p_off.xrf2.J4 xwake_bias_p_off.xrf2.J5 xwake_bias_p_off.xrf2.J6 xwake_bias_p_off.xrf2.J7 xwake_bias_p_off.xrf2.J8 xwake_bias_p_off.xrf2.J9
-+ xwake_bias_p_off.xrf2.J10 xwake_bias_p_off.xrf2.J11 xwake_bias_p_off.xrf2.J12 xwake_bias_p_off.xrf2.J13 xwake_bias_p_off.xrf2.J14 xwake_bias_p_off.xrf2.J15
-+ xwake_bias_p_off.xrf2.J16 xwake_bias_p_off.xrf2.J17 xwake_bias_p_off.xrf2.J18 xwake_bias_p_off.xrf2.J19 xwake_bias_p_off.xrf2.J20 xwake_bias_p_off.xrf2.J21
-+ xwake_bias_p_off.xrf2.J22 xwake_bias_p_off.xrf2.J23 xwake_bias_p_off.xrf2.J24 xwake_bias_p_off.xrf2.J25 xwake_bias_p_off.xrf2.J26 xwake_bias_p_off.xrf2.J27
-+ xwake_bias_p_off.xrf2.J28 xwake_bias_p_off.xrf2.J29 xwake_bias_p_off.xrf2.J30 xwake_bias_p_off.xrf2.J31 xwake_bias_p_off.xrf2.J32 xwake_bias_p_off.xrf2.J33
-+ xwake_bias_p_off.xrf2.J34 xwake_bias_p_off.xrf2.J35 xwake_bias_p_off.xrf2.J36 xwake_bias_p_off.xrf2.J37 xwake_bias_p_off.xrf2.J38 xwake_bias_p_off.xrf2.J39
-+ xwake_bias_p_off.xrf2.J40 xwake_bias_p_off.xrf2.J41 xwake_bias_p_off.xrf2.J42 xwake_bias_p_off.xrf2.J43 xwake_bias_p_off.xrf2.J44 xwake_bias_p_off.xrf2.J45
-+ xwake_bias_p_off.xrf2.J46 xwake_bias_p_off.xrf2.J47 xwake_bias_p_off.xrf2.J48 xwake_bias_p_off.xrf2.J49 xwake_bias_p_off.xrf2.J50
++ xwake_bias_n_on.PGC xwake_bias_n_on.xr.J1 xwake_bias_n_on.xrf1.J1 xwake_bias_n_on.xrf1.J2 xwake_bias_n_on.xrf1.J3 xwake_bias_n_on.xrf1.J4
++ xwake_bias_n_on.xrf1.J5 xwake_bias_n_on.xrf2.J1 xwake_bias_n_on.xrf2.J2 xwake_bias_n_on.xrf2.J3 xwake_bias_n_on.xrf2.J4 xwake_bias_n_on.xrf2.J5
++ xwake_bias_n_on.xrf2.J6 xwake_bias_n_on.xrf2.J7 xwake_bias_n_on.xrf2.J8 xwake_bias_n_on.xrf2.J9 xwake_bias_n_on.xrf2.J10 xwake_bias_n_on.xrf2.J11
++ xwake_bias_n_on.xrf2.J12 xwake_bias_n_on.xrf2.J13 xwake_bias_n_on.xrf2.J14 xwake_bias_n_on.xrf2.J15
++ xwake_bias_n_off.PGC xwake_bias_n_off.xr.J1 xwake_bias_n_off.xrf1.J1 xwake_bias_n_off.xrf1.J2 xwake_bias_n_off.xrf1.J3 xwake_bias_n_off.xrf1.J4
++ xwake_bias_n_off.xrf1.J5 xwake_bias_n_off.xrf2.J1 xwake_bias_n_off.xrf2.J2 xwake_bias_n_off.xrf2.J3 xwake_bias_n_off.xrf2.J4 xwake_bias_n_off.xrf2.J5
++ xwake_bias_n_off.xrf2.J6 xwake_bias_n_off.xrf2.J7 xwake_bias_n_off.xrf2.J8 xwake_bias_n_off.xrf2.J9 xwake_bias_n_off.xrf2.J10 xwake_bias_n_off.xrf2.J11
++ xwake_bias_n_off.xrf2.J12 xwake_bias_n_off.xrf2.J13 xwake_bias_n_off.xrf2.J14 xwake_bias_n_off.xrf2.J15
++ xwake_bias_p_on.PGC xwake_bias_p_on.xr.J1 xwake_bias_p_on.xrf1.J1 xwake_bias_p_on.xrf1.J2 xwake_bias_p_on.xrf1.J3 xwake_bias_p_on.xrf1.J4
++ xwake_bias_p_on.xrf1.J5 xwake_bias_p_on.xrf2.J1 xwake_bias_p_on.xrf2.J2 xwake_bias_p_on.xrf2.J3 xwake_bias_p_on.xrf2.J4 xwake_bias_p_on.xrf2.J5
++ xwake_bias_p_on.xrf2.J6 xwake_bias_p_on.xrf2.J7 xwake_bias_p_on.xrf2.J8 xwake_bias_p_on.xrf2.J9 xwake_bias_p_on.xrf2.J10 xwake_bias_p_on.xrf2.J11
++ xwake_bias_p_on.xrf2.J12 xwake_bias_p_on.xrf2.J13 xwake_bias_p_on.xrf2.J14 xwake_bias_p_on.xrf2.J15
++ xwake_bias_p_off.PGC xwake_bias_p_off.xr.J1 xwake_bias_p_off.xrf1.J1 xwake_bias_p_off.xrf1.J2 xwake_bias_p_off.xrf1.J3 xwake_bias_p_off.xrf1.J4
++ xwake_bias_p_off.xrf1.J5 xwake_bias_p_off.xrf2.J1 xwake_bias_p_off.xrf2.J2 xwake_bias_p_off.xrf2.J3 xwake_bias_p_off.xrf2.J4 xwake_bias_p_off.xrf2.J5
++ xwake_bias_p_off.xrf2.J6 xwake_bias_p_off.xrf2.J7 xwake_bias_p_off.xrf2.J8 xwake_bias_p_off.xrf2.J9 xwake_bias_p_off.xrf2.J10 xwake_bias_p_off.xrf2.J11
++ xwake_bias_p_off.xrf2.J12 xwake_bias_p_off.xrf2.J13 xwake_bias_p_off.xrf2.J14 xwake_bias_p_off.xrf2.J15
     let outside = -1
     let outside = vecmax(v($node) - v(wake_supply)) gt 0.5 or vecmin(v($node)) lt -0.5
     if outside < 0
