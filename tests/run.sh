@@ -50,6 +50,7 @@ run_suite quiescent_agree tclsh tests/quiescent_agree.test.tcl
 run_suite offset_agree tclsh tests/offset_agree.test.tcl
 run_suite comparator_topology tclsh tests/comparator_topology.test.tcl
 run_suite runaway tclsh tests/runaway.test.tcl
+run_suite bias_cost tclsh tests/bias_cost.test.tcl
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
