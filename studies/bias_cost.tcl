@@ -2,7 +2,7 @@
 # Analysis time of the doubler's transient with the drawn bias and with the
 # law stand-in, on schematic and extracted netlists, and the parts of the
 # extracted cells that carry it. Run from the project root after make build:
-#   tclsh studies/bias_cost.tcl ?-extract? ?-set cost,reason? ?-step 1u,0.25u,2u? ?-workers 1|2?
+#   tclsh studies/bias_cost.tcl ?-extract? ?-set cost,reason? ?-step 1u,0.25u,2u? ?-workers 1|2? ?-repeat N?
 #   tclsh studies/bias_cost.tcl -record
 
 source [file join [file dirname [file normalize [info script]]] runaway.tcl]
@@ -807,21 +807,52 @@ proc bias_cost::plan {chosen_sets chosen_steps extracted} {
     return $runs
 }
 
-# one run, in a process of its own
+# Repeats of one deck must agree in every count and figure. The least
+# analysis time is kept, because other work on the machine only adds to it.
+proc bias_cost::least {outcomes} {
+    variable figures
+    if {[llength $outcomes] == 0} {
+        error "no repeat has a result"
+    }
+    set fixed {equations fill_in timepoints accepted rejected iterations}
+    set first [lindex $outcomes 0]
+    set kept $first
+    set times {}
+    set repeat 0
+    foreach outcome $outcomes {
+        incr repeat
+        foreach name [concat $fixed $figures] {
+            if {[dict get $outcome $name] ne [dict get $first $name]} {
+                error "repeat $repeat gives $name [dict get $outcome $name], the first [dict get $first $name]"
+            }
+        }
+        lappend times [dict get $outcome analysis_seconds]
+        if {[dict get $outcome analysis_seconds] < [dict get $kept analysis_seconds]} {
+            set kept $outcome
+        }
+    }
+    return [dict merge $kept [dict create times $times]]
+}
+
+# one run, repeated as asked, in a process of its own
 proc bias_cost::job {folder} {
     variable figures
     set job [runaway::read_text [file join $folder job.tcl]]
-    set load_before [load_average]
-    set result [matching::simulate [file join $folder sim] [dict get $job title] \
-        [runaway::read_text [file join $folder header.spice]] [runaway::read_text [file join $folder cells.spice]] \
-        [runaway::read_text [file join $folder body.spice]] $figures]
-    set outcome [parse_usage [dict get $result log]]
-    foreach name $figures {
-        dict set outcome $name [matching::figure $result $name]
+    set load [load_average]
+    set outcomes {}
+    for {set repeat 1} {$repeat <= [dict get $job repeats]} {incr repeat} {
+        set result [matching::simulate [file join $folder sim_$repeat] [dict get $job title] \
+            [runaway::read_text [file join $folder header.spice]] [runaway::read_text [file join $folder cells.spice]] \
+            [runaway::read_text [file join $folder body.spice]] $figures]
+        set outcome [parse_usage [dict get $result log]]
+        foreach name $figures {
+            dict set outcome $name [matching::figure $result $name]
+        }
+        lappend outcomes $outcome
+        set load [expr {max($load, [load_average])}]
     }
-    dict set outcome load [expr {max($load_before, [load_average])}]
-    dict set outcome workers [dict get $job workers]
-    return $outcome
+    return [dict merge [least $outcomes] [dict create load $load workers [dict get $job workers] \
+        command [dict get $job command]]]
 }
 
 proc bias_cost::load_average {} {
@@ -831,7 +862,7 @@ proc bias_cost::load_average {} {
     return [lindex $text 0]
 }
 
-proc bias_cost::launch {name run workers} {
+proc bias_cost::launch {name run workers repeats} {
     variable script
     variable channels
     variable outputs
@@ -841,7 +872,8 @@ proc bias_cost::launch {name run workers} {
     foreach part {header cells body} {
         runaway::write_text [file join $folder $part.spice] [dict get $run $part]
     }
-    runaway::write_text [file join $folder job.tcl] [list title "bias cost $name" workers $workers]
+    runaway::write_text [file join $folder job.tcl] [list title "bias cost $name" \
+        workers $workers repeats $repeats command $::bias_cost::command]
     set channel [open |[list [info nameofexecutable] $script -job $folder 2>@1] r]
     fconfigure $channel -blocking 0
     dict set channels $channel [list $name $run]
@@ -878,7 +910,7 @@ proc bias_cost::fatal {message options} {
     exit 1
 }
 
-proc bias_cost::run_all {runs workers} {
+proc bias_cost::run_all {runs workers repeats} {
     variable channels
     variable outputs
     variable finished
@@ -891,7 +923,7 @@ proc bias_cost::run_all {runs workers} {
         while {[dict size $channels] < $workers && [llength $queue] > 0} {
             set name [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            launch $name [dict get $runs $name] $workers
+            launch $name [dict get $runs $name] $workers $repeats
         }
         vwait bias_cost::finished
     }
@@ -925,6 +957,10 @@ proc bias_cost::results {runs} {
             continue
         }
         set result [runaway::read_text $path]
+        # a result of an older study lacks its repeats
+        if {![dict exists $result error] && ![dict exists $result times]} {
+            continue
+        }
         if {[dict get $result identity] eq [dict get $run identity]} {
             dict set results $name $result
         }
@@ -958,7 +994,17 @@ proc bias_cost::host {} {
     return "$version, one thread, on $cpu ([exec nproc] cores)"
 }
 
-proc bias_cost::record {path extracted command} {
+# the last commit that changed the cells' sources
+proc bias_cost::last_change {} {
+    variable root
+    set sources {xschem/ubc_n.sch xschem/ubc_p.sch xschem/bias.sch arotile primitives design}
+    if {[catch {exec git -C $root log -1 --format=%h -- {*}$sources} commit] || $commit eq ""} {
+        error "cannot name the last change of the cells' sources"
+    }
+    return $commit
+}
+
+proc bias_cost::record {path extracted} {
     variable steps
     variable variants
     variable reason_step
@@ -978,29 +1024,51 @@ proc bias_cost::record {path extracted command} {
         }
     }
 
-    set text "Cost of the bias in the doubler's transient. Generated by studies/bias_cost.tcl;\n"
-    append text "do not edit. Written by 'tclsh studies/bias_cost.tcl $command' from every\n"
-    append text "result under build/study/bias_cost whose inputs are those of the tree.\n\n"
-    append text "Cells of [runaway::origin drawn]: schematic netlists of build/spice, extracted ones\n"
-    append text "of [file join {*}[lrange [file split [file dirname [lindex [dict values $extracted] 0]]] \
-        [llength [file split $root]] end]], which signoff extract makes from signoff/rectifier.toml and\n"
-    append text "signoff/primitives.toml (the -extract option runs it). The bench is tb_runaway at\n"
-    append text "$::bias_cost::corner without mismatch over [format %g $stop_ms] ms, with the header of matching::header\n"
-    append text "(signoff/options.spice) and rusage all in the place of its raw file. Seconds\n"
-    append text "are ngspice's total analysis time, [host],\n"
     set loads {}
     set worker_counts {}
+    set commands {}
+    set repeat_counts {}
+    set spread 0
     dict for {name result} $results {
-        if {![dict exists $result error]} {
-            lappend loads [dict get $result load]
-            lappend worker_counts [dict get $result workers]
+        if {[dict exists $result error]} {
+            continue
         }
+        lappend loads [dict get $result load]
+        lappend worker_counts [dict get $result workers]
+        lappend repeat_counts [llength [dict get $result times]]
+        if {[dict get $result command] ni $commands} {
+            lappend commands [dict get $result command]
+        }
+        set times [dict get $result times]
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$times] / [tcl::mathfunc::min {*}$times] - 1)}]
     }
+    set folder [file join {*}[lrange [file split [file dirname [lindex [dict values $extracted] 0]]] \
+        [llength [file split $root]] end]]
+
+    set text "Cost of the bias in the doubler's transient. Generated by studies/bias_cost.tcl\n"
+    append text "from every result under build/study/bias_cost whose inputs are those of the\n"
+    append text "tree; do not edit. The results come from\n"
+    foreach command $commands {
+        append text "    tclsh studies/bias_cost.tcl $command\n"
+    }
+    append text "\nCells of [runaway::origin drawn], whose sources last changed in [last_change]: schematic\n"
+    append text "netlists of build/spice, and extracted ones of $folder, which signoff extract\n"
+    append text "makes from signoff/rectifier.toml and signoff/primitives.toml (the -extract\n"
+    append text "option runs it). The bench is tb_runaway at $::bias_cost::corner without mismatch over [format %g $stop_ms] ms,\n"
+    append text "with the header of matching::header (signoff/options.spice) and rusage all in\n"
+    append text "the place of its raw file. Seconds are ngspice's total analysis time,\n"
+    append text "[host].\n"
     if {[llength $loads] > 0} {
-        append text [format "at most %d runs at a time, with a load average of at most %.2f.\n" \
-            [tcl::mathfunc::max {*}$worker_counts] [tcl::mathfunc::max {*}$loads]]
+        append text [format "No more than %s went at a time, and the load average was at most %.2f.\n" \
+            [runaway::plural [tcl::mathfunc::max {*}$worker_counts] run] [tcl::mathfunc::max {*}$loads]]
+        set least [tcl::mathfunc::min {*}$repeat_counts]
+        set most [tcl::mathfunc::max {*}$repeat_counts]
+        if {$most > 1} {
+            append text [format "Each time is the least of %s runs of the same deck, whose times differed by\nup to %.0f %%.\n" \
+                [expr {$least == $most ? $most : "$least to $most"}] [expr {100 * $spread}]]
+        }
     } else {
-        append text "and no run has a result yet.\n"
+        append text "No run has a result yet.\n"
     }
 
     # cost
@@ -1049,7 +1117,7 @@ proc bias_cost::record {path extracted command} {
             }
         }
         if {[llength $values] > 0} {
-            lappend spans [format "%s %.4g to %.4g %%" $label \
+            lappend spans [format "%s %.3f to %.3f %%" $label \
                 [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
         }
     }
@@ -1076,7 +1144,10 @@ proc bias_cost::record {path extracted command} {
             continue
         }
         set result [dict get $results $name]
-        set over [expr {$schematic_seconds eq "" ? "-" : [format %.2f [ratio $seconds $schematic_seconds]]}]
+        set over -
+        if {$schematic_seconds ne ""} {
+            set over [format %.2f [ratio $seconds $schematic_seconds]]
+        }
         set saved -
         set share -
         if {$base_seconds ne ""} {
@@ -1155,6 +1226,7 @@ proc bias_cost::main {arguments} {
     set chosen_sets {cost reason}
     set chosen_steps {1u}
     set workers $most_workers
+    set repeats 1
     set extract 0
     set record_only 0
     set rest {}
@@ -1173,6 +1245,7 @@ proc bias_cost::main {arguments} {
             -set {set chosen_sets [split $value ,]}
             -step {set chosen_steps [split $value ,]}
             -workers {set workers $value}
+            -repeat {set repeats $value}
             default {error "unknown option $option"}
         }
     }
@@ -1189,21 +1262,24 @@ proc bias_cost::main {arguments} {
     if {![string is integer -strict $workers] || $workers < 1 || $workers > $most_workers} {
         error "workers must be a whole number from 1 to $most_workers, got $workers"
     }
+    if {![string is integer -strict $repeats] || $repeats < 1 || $repeats > 5} {
+        error "repeats must be a whole number from 1 to 5, got $repeats"
+    }
 
     if {$extract} {
         extract
     }
     set cells [concat {*}[dict values $configs]]
     set extracted [extracted $extracted_folder $mag_folder $cells]
-    set command [join $arguments]
+    variable command [join $arguments]
     if {!$record_only} {
         file mkdir $study_folder
         set header [matching::header $::bias_cost::corner]
         runaway::write_text [file join $study_folder instances.tcl] [list identity [zlib crc32 $header] \
             equations [instance_equations [file join $study_folder instances]]]
-        run_all [plan $chosen_sets $chosen_steps $extracted] $workers
+        run_all [plan $chosen_sets $chosen_steps $extracted] $workers $repeats
     }
-    set errors [record [file join $root studies bias_cost.txt] $extracted $command]
+    set errors [record [file join $root studies bias_cost.txt] $extracted]
     if {$errors > 0} {
         error "[runaway::plural $errors run] failed; see studies/bias_cost.txt"
     }

@@ -62,6 +62,33 @@ harness::case "rusage: a figure printed twice fails" {
     harness::refused {'Circuit Equations' is printed twice} {bias_cost::parse_usage "$log\nCircuit Equations = 175\n"}
 }
 
+# repeats
+
+proc repeat_of {seconds args} {
+    return [dict merge [dict create analysis_seconds $seconds equations 174 fill_in 210 \
+        timepoints 10213 accepted 9571 rejected 642 iterations 34453 \
+        vce_pct 96.178 pce_pct 96.942 reverse_pct 0.0002 vout_change_pct 0.01] $args]
+}
+
+harness::case "repeats: the least time is kept in either order" {
+    set kept [bias_cost::least [list [repeat_of 3.4] [repeat_of 3.1]]]
+    harness::equal 3.1 [dict get $kept analysis_seconds]
+    harness::equal {3.4 3.1} [dict get $kept times]
+    set kept [bias_cost::least [list [repeat_of 3.1] [repeat_of 3.4]]]
+    harness::equal 3.1 [dict get $kept analysis_seconds]
+    harness::equal {3.1 3.4} [dict get $kept times]
+    harness::equal 3.1 [dict get [bias_cost::least [list [repeat_of 3.1]]] analysis_seconds]
+}
+harness::case "repeats: a count or figure that differs between repeats fails" {
+    harness::refused {repeat 2 gives accepted 9572, the first 9571} \
+        {bias_cost::least [list [repeat_of 3.4] [repeat_of 3.1 accepted 9572]]}
+    harness::refused {repeat 3 gives iterations 34452} \
+        {bias_cost::least [list [repeat_of 3.4] [repeat_of 3.5] [repeat_of 3.1 iterations 34452]]}
+    harness::refused {repeat 2 gives vce_pct 96.179} \
+        {bias_cost::least [list [repeat_of 3.1] [repeat_of 3.4 vce_pct 96.179]]}
+    harness::refused {no repeat has a result} {bias_cost::least {}}
+}
+
 # arithmetic
 
 harness::case "ratio: unequal values in both orders" {
@@ -208,6 +235,9 @@ harness::case "options: unknown sets and steps and more than two workers stop th
     harness::refused {unknown step} {bias_cost::main {-step 3u}}
     harness::refused {workers must be} {bias_cost::main {-workers 3}}
     harness::refused {has no value} {bias_cost::main {-workers}}
+    harness::refused {repeats must be} {bias_cost::main {-repeat 0}}
+    harness::refused {repeats must be} {bias_cost::main {-repeat 6}}
+    harness::refused {repeats must be} {bias_cost::main {-repeat two}}
 }
 
 exit [harness::finish]
