@@ -605,7 +605,7 @@ proc bias_cost::count {text top} {
     if {![dict exists $cells $top]} {
         error "no subcircuit $top"
     }
-    set counts [dict create fets 0 dummies 0 segments 0 mim 0 other 0 wires 0 capacitors 0]
+    set counts [dict create fets 0 dummies 0 segments 0 xhigh 0 mim 0 other 0 wires 0 capacitors 0]
     count_into $cells $top counts 0
     set nets -
     set flat 1
@@ -650,6 +650,9 @@ proc bias_cost::count_into {cells name counts_name depth} {
             }
         } elseif {[is_poly $model]} {
             dict incr counts segments
+            if {[regexp {^sky130_fd_pr__res_xhigh_po} $model]} {
+                dict incr counts xhigh
+            }
         } elseif {[regexp {^sky130_fd_pr__cap_mim} $model]} {
             dict incr counts mim
         } else {
@@ -668,6 +671,7 @@ proc bias_cost::instance_equations {folder} {
         pfet "x1 n1 n2 n3 n4 sky130_fd_pr__pfet_g5v0d10v5 w=11 l=0.5"
         fet_no_drain_source "x1 n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 nrd=0 nrs=0"
         segment "x1 n1 n2 n3 sky130_fd_pr__res_high_po_0p35 l=44.705"
+        xhigh "x1 n1 n2 n3 sky130_fd_pr__res_xhigh_po_0p35 l=44.705"
         mim "x1 n1 n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
     }
     set equations [dict create]
@@ -997,7 +1001,7 @@ proc bias_cost::host {} {
 # the last commit that changed the cells' sources
 proc bias_cost::last_change {} {
     variable root
-    set sources {xschem/ubc_n.sch xschem/ubc_p.sch xschem/bias.sch arotile primitives design}
+    set sources {xschem/ubc_n.sch xschem/ubc_p.sch xschem/bias.sch xschem/law_bias.sch arotile primitives design}
     if {[catch {exec git -C $root log -1 --format=%h -- {*}$sources} commit] || $commit eq ""} {
         error "cannot name the last change of the cells' sources"
     }
@@ -1184,14 +1188,14 @@ proc bias_cost::record {path extracted} {
     }
     append text "\nElements of each cell. Model nodes are those that the kit's subcircuits add\n"
     if {$per_instance ne ""} {
-        append text [format "inside each device: %d for a 5 V transistor (%d without its drain and source\nresistance), %d for a res_high_po segment and %d for a MiM capacitor.\n\n" \
+        append text [format "inside each device: %d for a 5 V transistor (%d without its drain and source\nresistance), %d for a res_high_po segment, %d for a res_xhigh_po one and %d for\na MiM capacitor. Segments count both kinds of poly resistor, xhigh the\nres_xhigh_po ones among them.\n\n" \
             [dict get $per_instance fet] [dict get $per_instance fet_no_drain_source] \
-            [dict get $per_instance segment] [dict get $per_instance mim]]
+            [dict get $per_instance segment] [dict get $per_instance xhigh] [dict get $per_instance mim]]
     } else {
         append text "inside each device, which have not been counted yet.\n\n"
     }
-    append text [format "%-24s %-10s %5s %7s %8s %4s %6s %6s %5s %6s\n" cell netlist fets dummies \
-        segments mim wires caps nets "model"]
+    append text [format "%-24s %-10s %5s %7s %8s %5s %4s %6s %6s %5s %6s\n" cell netlist fets dummies \
+        segments xhigh mim wires caps nets "model"]
     foreach cell [concat $comparators $switches bias] {
         foreach netlists {schematic extracted} {
             if {$netlists eq "schematic"} {
@@ -1203,11 +1207,12 @@ proc bias_cost::record {path extracted} {
             set model -
             if {$per_instance ne ""} {
                 set model [expr {[dict get $counts fets] * [dict get $per_instance fet] \
-                    + [dict get $counts segments] * [dict get $per_instance segment] \
+                    + ([dict get $counts segments] - [dict get $counts xhigh]) * [dict get $per_instance segment] \
+                    + [dict get $counts xhigh] * [dict get $per_instance xhigh] \
                     + [dict get $counts mim] * [dict get $per_instance mim]}]
             }
-            append text [format "%-24s %-10s %5d %7d %8d %4d %6d %6d %5s %6s\n" $cell $netlists \
-                {*}[dict values [dict filter $counts key fets dummies segments mim wires capacitors nets]] $model]
+            append text [format "%-24s %-10s %5d %7d %8d %5d %4d %6d %6d %5s %6s\n" $cell $netlists \
+                {*}[dict values [dict filter $counts key fets dummies segments xhigh mim wires capacitors nets]] $model]
         }
     }
 

@@ -206,13 +206,13 @@ harness::case "edits: an unknown edit, a garbled line or two subcircuits fail" {
 # counts
 
 harness::case "counts: devices, dummies, segments, wires, capacitors and nets" {
-    harness::equal {fets 4 dummies 1 segments 5 mim 1 other 0 wires 3 capacitors 4 nets 13} \
+    harness::equal {fets 4 dummies 1 segments 5 xhigh 1 mim 1 other 0 wires 3 capacitors 4 nets 13} \
         [bias_cost::count $cell cell]
 }
 harness::case "counts: a schematic is counted through its subcircuits" {
     set text ".subckt top A B\nx1 A B leaf\nx2 B A leaf\n.ends\n"
     append text ".subckt leaf D S\nXM1 D D S S sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n.ends\n"
-    harness::equal {fets 2 dummies 0 segments 0 mim 0 other 0 wires 0 capacitors 0 nets -} \
+    harness::equal {fets 2 dummies 0 segments 0 xhigh 0 mim 0 other 0 wires 0 capacitors 0 nets -} \
         [bias_cost::count $text top]
     harness::refused {no subcircuit nosuch} {bias_cost::count $text nosuch}
 }
