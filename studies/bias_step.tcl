@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Step response of the bias's IR to a 50 mV step of VDD, read as a second
 # estimate of the loop's phase margin. Run from the project root:
-#   tclsh studies/bias_step.tcl -loop FILE ?-corners LIST? ?-supplies LIST?
-#       ?-workers N? ?-record PATH? ?-runs FOLDER? LABEL NETLIST COMMIT ...
-# It writes the record studies/bias_step.txt.
+#   tclsh studies/bias_step.tcl ?-corners LIST? ?-supplies LIST? ?-workers N?
+#       ?-deck PATH? ?-record PATH? ?-runs FOLDER? LABEL NETLIST COMMIT ...
+# after make build. It writes the record studies/bias_step.txt.
 
 source [file join [file dirname [file normalize [info script]]] matching.tcl]
 
@@ -12,7 +12,7 @@ namespace eval bias_step {
     variable script [file normalize [info script]]
     variable corners {tt ss_cold ff_hot}
     variable supplies {1.0 2.0}
-    variable most_workers 3
+    variable most_workers 2
 
     # the step, in V and s
     variable step 0.05
@@ -36,6 +36,8 @@ namespace eval bias_step {
 
     # a ratio of the two margins past this factor, either way, is marked
     variable factor 2.0
+
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # two-pole loop
@@ -69,12 +71,12 @@ proc bias_step::crossover {zeta} {
 # from before the step to the stop time with time rising
 proc bias_step::read_trace {path {until ""}} {
     variable stop
+    variable number
     if {$until eq ""} {
         set until $stop
     }
     set times {}
     set values {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set previous -Inf
     foreach line [split [matching::read_text $path] \n] {
         if {[string trim $line] eq ""} {
@@ -254,48 +256,54 @@ proc bias_step::measure {times values step_at window_start} {
 
 # loop figures
 
-# lines of LABEL CORNER SUPPLY PM FU, with FU given as - where it is not
-# known; comment lines are kept for the record
-proc bias_step::read_loop {path} {
-    set figures [dict create]
-    set notes {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    foreach line [split [matching::read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "#"} {
-            lappend notes [string trim [string range $line 1 end]]
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        lassign $fields label corner supply pm fu
-        if {[llength $fields] != 5 || ![regexp $number $supply] || ![regexp $number $pm]
-                || !([regexp $number $fu] || $fu eq "-") || !($pm > 0)} {
-            error "$path has a garbled line '$line'"
-        }
-        set key [list $label $corner [supply_name $supply]]
-        if {[dict exists $figures $key]} {
-            error "$path gives $key twice"
-        }
-        dict set figures $key [dict create pm $pm fu $fu]
+# the loop bench's name for a supply, 1v0 for 1.0 V and 0v75 for 0.75 V
+proc bias_step::loop_name {supply} {
+    set hundredths [expr {round(100 * $supply)}]
+    set volts [expr {$hundredths / 100}]
+    set rest [expr {$hundredths % 100}]
+    if {$rest % 10 == 0} {
+        return ${volts}v[expr {$rest / 10}]
     }
-    return [dict create figures $figures notes $notes]
+    return ${volts}v[format %02d $rest]
 }
 
-proc bias_step::loop_figure {loop label corner supply} {
-    set key [list $label $corner [supply_name $supply]]
-    if {![dict exists $loop figures $key]} {
-        error "no loop figure for $label at $corner and [supply_name $supply] V"
+# phase margin and unity-gain frequency of each supply, from a loop
+# bench's log
+proc bias_step::loop_figures {log supplies} {
+    variable number
+    set names {}
+    foreach supply $supplies {
+        lappend names pm_deg_[loop_name $supply] fu_khz_[loop_name $supply]
     }
-    return [dict get $loop figures $key]
+    set printed [matching::read_figures $log $names]
+    set figures [dict create]
+    foreach supply $supplies {
+        set pair [dict create]
+        foreach {key name} [list pm pm_deg_[loop_name $supply] fu fu_khz_[loop_name $supply]] {
+            if {![dict exists $printed $name]} {
+                error "the loop bench printed no $name"
+            }
+            set value [dict get $printed $name]
+            if {![regexp $number $value]} {
+                error "the loop bench printed $name = $value"
+            }
+            dict set pair $key $value
+        }
+        if {!([dict get $pair fu] > 0)} {
+            error "the loop bench printed fu_khz_[loop_name $supply] = [dict get $pair fu]"
+        }
+        dict set figures [supply_name $supply] $pair
+    }
+    return $figures
 }
 
 # step margin over loop margin, and whether it is past the factor either
 # way; a lower bound is only past it when it is over the loop's figure
 proc bias_step::compare {step_pm loop_pm bound} {
     variable factor
+    if {![string is double -strict $loop_pm] || !($loop_pm > 0)} {
+        error "a loop phase margin of '$loop_pm' deg is no stable loop to compare with"
+    }
     set ratio [expr {double($step_pm) / $loop_pm}]
     if {$bound} {
         set past [expr {$ratio >= $factor}]
@@ -354,6 +362,23 @@ proc bias_step::netlist {path} {
     return $text
 }
 
+# the loop bench as make build netlists it, without its title line
+proc bias_step::loop_body {deck} {
+    set text [matching::read_text $deck]
+    if {![string match *pm_deg_* $text]} {
+        error "$deck prints no phase margins, so it is not the loop bench"
+    }
+    return [join [lrange [split $text \n] 1 end] \n]
+}
+
+proc bias_step::check_run {result} {
+    set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)^\s*error|error:}]
+    if {[dict get $result status] != 0 || [llength $errors] > 0} {
+        set line [string trim [lindex $errors 0]]
+        error "ngspice exited with [dict get $result status][expr {$line eq "" ? "" : ": $line"}]"
+    }
+}
+
 # one run, in a process of its own
 proc bias_step::job {folder} {
     variable step_at
@@ -362,13 +387,15 @@ proc bias_step::job {folder} {
     set job [matching::read_text [file join $folder job.tcl]]
     dict with job {}
     set simulation [file join $folder sim]
+    if {$kind eq "loop"} {
+        set result [matching::simulate $simulation "bias loop $label $corner" \
+            [matching::header $corner] [netlist $netlist] [loop_body $deck] {}]
+        check_run $result
+        return [loop_figures [dict get $result log] $supplies]
+    }
     set result [matching::simulate $simulation "bias step $label $corner $supply V" \
         [matching::header $corner] [netlist $netlist] [body $supply] {}]
-    set errors [lsearch -all -inline -regexp [split [dict get $result log] \n] {(?i)^\s*error|error:}]
-    if {[dict get $result status] != 0 || [llength $errors] > 0} {
-        set line [string trim [lindex $errors 0]]
-        error "ngspice exited with [dict get $result status][expr {$line eq "" ? "" : ": $line"}]"
-    }
+    check_run $result
     lassign [read_trace [file join $simulation ir.txt]] times values
     set figures [measure $times $values $step_at [expr {$stop - $window}]]
     if {[dict get $figures initial] < 1e-3} {
@@ -384,7 +411,7 @@ proc bias_step::launch {run} {
     set folder [dict get $run folder]
     file delete -force $folder
     file mkdir $folder
-    matching::write_text [file join $folder job.tcl] [dict filter $run key label netlist corner supply]
+    matching::write_text [file join $folder job.tcl] [dict remove $run folder]
     set channel [open |[list [info nameofexecutable] $script -job $folder 2>@1] r]
     fconfigure $channel -blocking 0
     dict set channels $channel $run
@@ -411,9 +438,19 @@ proc bias_step::collect {channel} {
         matching::write_text $path [list error [expr {$output eq "" ? $message : $output}]]
     }
     set result [matching::read_text $path]
-    set name "[dict get $run label] [dict get $run corner] [supply_name [dict get $run supply]] V"
+    if {[dict get $run kind] eq "loop"} {
+        set name "[dict get $run label] [dict get $run corner] loop"
+    } else {
+        set name "[dict get $run label] [dict get $run corner] [supply_name [dict get $run supply]] V"
+    }
     if {[dict exists $result error]} {
         puts "$name: [dict get $result error]"
+    } elseif {[dict get $run kind] eq "loop"} {
+        set margins {}
+        dict for {supply figures} $result {
+            lappend margins [format "PM %.1f deg at %s V" [dict get $figures pm] $supply]
+        }
+        puts "$name: [join $margins {, }]"
     } elseif {[dict get $result bound]} {
         puts [format "%s: no ringing, PM above %.1f deg" $name [dict get $result pm]]
     } else {
@@ -455,7 +492,7 @@ proc bias_step::number {value format} {
     return [format $format $value]
 }
 
-proc bias_step::record {path command netlists loop_path loop corners supplies results} {
+proc bias_step::record {path command netlists deck tree corners supplies results loops} {
     variable step
     variable step_at
     variable stop
@@ -471,8 +508,12 @@ proc bias_step::record {path command netlists loop_path loop corners supplies re
     append text [format "%-8s %-8s %-10s %s\n" label commit crc32 netlist]
     dict for {label netlist} $netlists {
         append text [format "%-8s %-8s %08x %s\n" $label [dict get $netlist commit] \
-            [zlib crc32 [matching::read_text [dict get $netlist path]]] [dict get $netlist path]]
+            [zlib crc32 [matching::read_text [dict get $netlist path]]] [dict get $netlist name]]
     }
+    append text \n[wrap "Each netlist is build/extracted/bias.spice as\
+        `signoff extract signoff/rectifier.toml` writes it after `make build`, both run in a\
+        checkout of the commit named. A netlist of another commit than the study's own is\
+        copied into this tree under build/ first."]\n
     append text \n[wrap [format "Every output pin is held at half the supply, as the bias bench holds\
         them. VDD starts at the supply and rises by %g mV in 10 ns at %g us. The transient runs to\
         %g ms with steps of at most %g ns, under the header of studies/matching.tcl\
@@ -493,11 +534,12 @@ proc bias_step::record {path command netlists loop_path loop corners supplies re
         over %.1f deg, its value at zeta = 1. The ringing period is twice the median time between\
         those extremes, and fc is the unity-gain frequency of the same two-pole loop." \
         [expr {$floor * 100}] [damping $floor] [phase_margin 1.0]]]\n\n
-    append text "Loop figures are read from $loop_path:\n"
-    foreach note [dict get $loop notes] {
-        append text "  $note\n"
-    }
-    append text [format "A ratio of step to loop margin past %g either way is marked <<.\n\n" $factor]
+    append text [wrap [format "The loop margins come from the loop bench %s (crc32 %08x), netlisted\
+        by `make build` from xschem/tb_loop.sch and run by this study on the same netlists under\
+        the same header at each corner. It takes the return ratio at A from ac runs with and\
+        without 1 F on PG, and prints its phase margin and unity-gain frequency fu at each supply.\
+        The study ran at commit %s." [dict get $deck name] \
+        [zlib crc32 [matching::read_text [dict get $deck path]]] $tree]]\n\n    append text [format "A ratio of step to loop margin past %g either way is marked <<.\n\n" $factor]
 
     # margins side by side
     append text [format "%-8s %6s" corner supply]
@@ -514,7 +556,7 @@ proc bias_step::record {path command netlists loop_path loop corners supplies re
             append text [format "%-8s %6s" $corner [supply_name $supply]]
             foreach label $labels {
                 set result [dict get $results [list $label $corner $supply]]
-                set loop_pm [dict get [loop_figure $loop $label $corner $supply] pm]
+                set loop_pm [dict get $loops [list $label $corner] [supply_name $supply] pm]
                 lassign [compare [dict get $result pm] $loop_pm [dict get $result bound]] ratio past
                 set step_pm [format %.1f [dict get $result pm]]
                 if {[dict get $result bound]} {
@@ -553,14 +595,14 @@ proc bias_step::record {path command netlists loop_path loop corners supplies re
                 if {$period ne ""} {
                     set period [expr {$period * 1e6}]
                 }
-                set fu [dict get [loop_figure $loop $label $corner $supply] fu]
+                set fu [dict get $loops [list $label $corner] [supply_name $supply] fu]
                 append text [format "%-6s %-7s %3.1f %5.1f %+6.3f %6s %7s %6s %6s %6.1f %5s %5s\n" \
                     $label $corner $supply [expr {$initial * 1e3}] \
                     [expr {100 * [dict get $result change] / $initial}] [number $peak %+.2f] \
                     [number [dict get $result first_overshoot] %+.3g] \
                     [number [dict get $result ratio] %.4f] [number $period %.2f] \
                     [expr {[dict get $result settle] * 1e6}] [number $crossover %.1f] \
-                    [expr {$fu eq "-" ? "-" : [format %.1f $fu]}]]
+                    [format %.1f $fu]]
             }
         }
     }
@@ -589,6 +631,31 @@ proc bias_step::wrap {paragraph} {
 
 # the study
 
+# a path under the project root, as the record names it
+proc bias_step::inside {path} {
+    variable root
+    set path [file normalize $path]
+    set parts [file split $path]
+    set top [file split $root]
+    if {[lrange $parts 0 [llength $top]-1] ne $top || [llength $parts] == [llength $top]} {
+        error "$path is outside the project, so the record could not name it"
+    }
+    return [file join {*}[lrange $parts [llength $top] end]]
+}
+
+proc bias_step::git {args} {
+    variable root
+    return [exec git -C $root {*}$args]
+}
+
+# the short hash of a commit that this repository holds
+proc bias_step::commit {name} {
+    if {[catch {git rev-parse --verify --quiet --short "$name^{commit}"} hash] || $hash eq ""} {
+        error "'$name' is no commit of this repository"
+    }
+    return $hash
+}
+
 proc bias_step::main {arguments} {
     variable root
     variable corners
@@ -599,8 +666,15 @@ proc bias_step::main {arguments} {
     set workers $most_workers
     set record_path [file join $root studies bias_step.txt]
     set runs_folder [file join $root build study bias_step]
-    set loop_path ""
-    set command [join [concat tclsh studies/bias_step.tcl $arguments]]
+    set deck_path [file join $root build benches tb_loop.spice]
+    set words {}
+    foreach word $arguments {
+        if {[file pathtype $word] eq "absolute" && ![catch {inside $word} relative]} {
+            set word $relative
+        }
+        lappend words $word
+    }
+    set command [join [concat tclsh studies/bias_step.tcl $words]]
 
     while {[string match -* [lindex $arguments 0]]} {
         if {[llength $arguments] < 2} {
@@ -611,17 +685,14 @@ proc bias_step::main {arguments} {
             -corners {set chosen_corners [split $value ,]}
             -supplies {set chosen_supplies [split $value ,]}
             -workers {set workers $value}
-            -loop {set loop_path $value}
+            -deck {set deck_path [file normalize $value]}
             -record {set record_path [file normalize $value]}
             -runs {set runs_folder [file normalize $value]}
             default {error "unknown option $option"}
         }
     }
     if {[llength $arguments] == 0 || [llength $arguments] % 3 != 0} {
-        error "usage: tclsh studies/bias_step.tcl -loop FILE ?options? LABEL NETLIST COMMIT ..."
-    }
-    if {$loop_path eq ""} {
-        error "no table of loop figures (-loop FILE)"
+        error "usage: tclsh studies/bias_step.tcl ?options? LABEL NETLIST COMMIT ..."
     }
     if {![string is integer -strict $workers] || $workers < 1 || $workers > $most_workers} {
         error "workers must be a whole number from 1 to $most_workers, got $workers"
@@ -636,6 +707,8 @@ proc bias_step::main {arguments} {
             error "garbled supply '$supply'"
         }
     }
+    set deck [dict create path $deck_path name [inside $deck_path]]
+    loop_body $deck_path
     set netlists [dict create]
     foreach {label path commit} $arguments {
         if {![regexp {^\w+$} $label] || [dict exists $netlists $label]} {
@@ -646,24 +719,27 @@ proc bias_step::main {arguments} {
             error "missing netlist $path"
         }
         netlist $path
-        dict set netlists $label [dict create path $path commit $commit]
+        dict set netlists $label [dict create path $path name [inside $path] commit [commit $commit]]
+    }
+    set tree [commit HEAD]
+    if {[git status --porcelain -- studies/bias_step.tcl studies/matching.tcl \
+            xschem/tb_loop.sch signoff/options.spice] ne ""} {
+        append tree ", with changes to the study, its header or the loop bench not yet committed"
     }
 
-    # every figure is needed before a run starts
-    set loop [read_loop $loop_path]
-    foreach label [dict keys $netlists] {
-        foreach corner $chosen_corners {
-            foreach supply $chosen_supplies {
-                loop_figure $loop $label $corner $supply
-            }
-        }
-    }
-
+    # the loop runs are short, so they go first
     set runs {}
     dict for {label netlist} $netlists {
         foreach corner $chosen_corners {
+            lappend runs [dict create kind loop label $label netlist [dict get $netlist path] \
+                corner $corner deck $deck_path supplies $chosen_supplies \
+                folder [file join $runs_folder $label ${corner}_loop]]
+        }
+    }
+    dict for {label netlist} $netlists {
+        foreach corner $chosen_corners {
             foreach supply $chosen_supplies {
-                lappend runs [dict create label $label netlist [dict get $netlist path] \
+                lappend runs [dict create kind step label $label netlist [dict get $netlist path] \
                     corner $corner supply $supply \
                     folder [file join $runs_folder $label ${corner}_[supply_name $supply]]]
             }
@@ -672,19 +748,26 @@ proc bias_step::main {arguments} {
     run_all $runs $workers
 
     set results [dict create]
+    set loops [dict create]
     set failures {}
     foreach run $runs {
         set result [matching::read_text [file join [dict get $run folder] result.tcl]]
-        if {[dict exists $result error]} {
-            lappend failures "[dict get $run label] [dict get $run corner]\
-                [supply_name [dict get $run supply]] V: [dict get $result error]"
+        set key [list [dict get $run label] [dict get $run corner]]
+        if {[dict get $run kind] eq "loop"} {
+            set name "[dict get $run label] [dict get $run corner] loop"
+            dict set loops $key $result
+        } else {
+            set name "[dict get $run label] [dict get $run corner] [supply_name [dict get $run supply]] V"
+            dict set results [concat $key [list [dict get $run supply]]] $result
         }
-        dict set results [list [dict get $run label] [dict get $run corner] [dict get $run supply]] $result
+        if {[dict exists $result error]} {
+            lappend failures "$name: [dict get $result error]"
+        }
     }
     if {[llength $failures] > 0} {
         error "[llength $failures] of [llength $runs] runs failed, no record written:\n[join $failures \n]"
     }
-    record $record_path $command $netlists $loop_path $loop $chosen_corners $chosen_supplies $results
+    record $record_path $command $netlists $deck $tree $chosen_corners $chosen_supplies $results $loops
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq $bias_step::script} {
