@@ -175,7 +175,8 @@ proc bias_step::measure {times values step_at window_start} {
             set largest [expr {max($largest, $deviation)}]
         }
     }
-    if {$largest == 0} {
+    # a flat trace still differs from its own mean by rounding
+    if {$largest < 1e-9} {
         error "the trace does not move"
     }
     set limit [expr {$band * $largest}]

@@ -53,6 +53,7 @@ run_suite offset_agree tclsh tests/offset_agree.test.tcl
 run_suite comparator_topology tclsh tests/comparator_topology.test.tcl
 run_suite runaway tclsh tests/runaway.test.tcl
 run_suite bias_tc tclsh tests/bias_tc.test.tcl
+run_suite bias_step tclsh tests/bias_step.test.tcl
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -15,7 +15,7 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make, Python
 | Command | Does |
 |---|---|
 | `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, holds the comparators' offsets to Equation 4 and to the kit's mismatch and the quiescent current to a hand calculation (`make agree`), then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
-| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage and runaway studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
+| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage, runaway and bias step studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
 
 The testbenches are xschem schematics, `xschem/tb_NAME.sch`, which the build netlists into the decks that signoff runs (`build/benches/tb_NAME.spice`); nobody edits a deck by hand. Every simulation that signoff or CACE runs, and every one under the plain ngspice header of the studies and tests (`matching::header` in `studies/matching.tcl`), loads `signoff/options.spice`, which sets the gear method and reltol = 1e-4, so no deck sets either itself. `cace/primitives.yaml` drives the switch and matching testbenches through CACE over five process files, both resistor and capacitor extremes, three temperatures and two supplies, on the schematic netlists and on signoff's extraction. `make cace-full` runs every point of it, which CI does not, and `doc/cace_primitives.md` holds the summary of that run. On a machine without CACE, `signoff sim` runs the same decks at signoff's corners with plain ngspice.
 
@@ -48,7 +48,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/comparators.md` | the comparators' reference, with their budgets and figures |
 | `doc/bias.md` | the bias's reference, with its currents, wake-up supplies and the quiescent current |
 | `primitives/` | the sweep and its build script |
-| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, the run of both comparators fed from the bias, and the runaway of the doubler's transient against a control from the cells of 0c58dd9 (record in `studies/runaway.txt`) |
+| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, the run of both comparators fed from the bias, and the runaway of the doubler's transient against a control from the cells of 0c58dd9 (record in `studies/runaway.txt`), and the response of the bias to a 50 mV step of VDD beside its loop margins (record in `studies/bias_step.txt`) |
 | `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p, passives and feedback for the families' own rows, offset, comparator, bias and quiescent for the rectifier's, and biased and runaway for the studies), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
 | `cace/` | the CACE datasheet of the primitives and its templates, which wrap the testbenches |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
