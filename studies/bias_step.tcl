@@ -540,7 +540,8 @@ proc bias_step::record {path command netlists deck tree corners supplies results
         the same header at each corner. It takes the return ratio at A from ac runs with and\
         without 1 F on PG, and prints its phase margin and unity-gain frequency fu at each supply.\
         The study ran at commit %s." [dict get $deck name] \
-        [zlib crc32 [matching::read_text [dict get $deck path]]] $tree]]\n\n    append text [format "A ratio of step to loop margin past %g either way is marked <<.\n\n" $factor]
+        [zlib crc32 [matching::read_text [dict get $deck path]]] $tree]]\n\n
+    append text [format "A ratio of step to loop margin past %g either way is marked <<.\n\n" $factor]
 
     # margins side by side
     append text [format "%-8s %6s" corner supply]
