@@ -215,6 +215,30 @@ harness::case "a missing, garbled or doubled loop figure is refused" {
     }
 }
 
+# the record
+
+harness::case "the record marks exactly the rows past the factor" {
+    set netlist [file join $cases stand_in.spice]
+    set deck [file join $cases loop_deck.spice]
+    set netlists [dict create stand [dict create path $netlist name tests/cases/bias_step/stand_in.spice commit 6532058]]
+    set results [dict create]
+    set loops [dict create]
+    foreach corner {tt ss_cold} zeta {0.3 0.6} loop_pm {30 20} {
+        set result [measured [trace two_pole $zeta 20e3]]
+        dict set results [list stand $corner 2.0] $result
+        dict set loops [list stand $corner] 2.00 [dict create pm $loop_pm fu 20]
+    }
+    set path [file join $runs record_case.txt]
+    bias_step::record $path "tclsh studies/bias_step.tcl stand $netlist 6532058" $netlists \
+        [dict create path $deck name tests/cases/bias_step/loop_deck.spice] 6861fcf {tt ss_cold} {2.0} $results $loops
+    set lines [split [matching::read_text $path] \n]
+    harness::equal 1 [llength [lsearch -all -regexp $lines {^A ratio of step to loop margin past 2 }]]
+    set marked [lsearch -all -inline -regexp $lines {<<$}]
+    harness::equal 1 [llength $marked]
+    harness::equal ss_cold [lindex [lindex $marked 0] 0]
+    harness::equal 1 [llength [lsearch -all -regexp $lines {^tt +2.00 \| 0.300 +33.3 +30.0 +1.11$}]]
+}
+
 # runs of the stand-in, a series RLC of 20 kHz: zeta = R / 2 sqrt(C / L)
 
 proc stand_in {name resistance} {
