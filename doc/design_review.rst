@@ -34,9 +34,10 @@ nfet_03v3_nvt at tt, ss_cold and ff_hot, and reproduces the native rows of the
 device table of the architecture (0.636, 0.051 and 2.15 uA/um at W = 10 um,
 Vgs = 0 and Vds = 1 V, against 0.64, 0.05 and 2.2 uA/um).
 
-The status of findings 1 to 46 gives the state of main when each was entered,
-and that of findings 53 to 58 the state after the repair of the runaway at the
-comparators' feedback node.
+The status of findings 1 to 44 gives the state of main when each was entered,
+that of findings 45 to 53 and 56 the state after the repair of the bias loop,
+and that of findings 54, 55, 57 and 58 the state after the repair of the
+runaway at the comparators' feedback node.
 A test that is not written yet names the part of the work order that brings
 it:
 
@@ -853,7 +854,9 @@ Every row that a finding adds to the project's own configuration stands in
      - ``studies/bias_comparators.toml`` at every corner.
      - Open. 2.72 and 2.71 us at tt and 2.05 and 2.37 us at ff_hot, but 3.69
        and 3.20 us at ss_cold on cb0a764 (``plan:bias:comparator_delay`` on
-       ``signoff/pending``).
+       ``signoff/pending``). The comparators have not been run from the
+       bias as redrawn for finding 50, which the comparator repair (issue
+       29) does.
    * - 46
      - The IBP1 sink leaves COMP2's ratio short
      - minor
@@ -862,8 +865,117 @@ Every row that a finding adds to the project's own configuration stands in
        moves COMP2's built-in offset by up to about 0.7 mV.
      - A longer or cascoded sink.
      - Row ratio_p, within 2 %, at every corner.
-     - Open. -1.69, -1.23 and -2.11 % at tt, ss_cold and ff_hot on cb0a764
-       (``rectifier:spec:ratio_p`` on ``signoff/pending``).
+     - In place. The core and the sink are 8 um long. -1.22, -0.93 and
+       -1.48 % at tt, ss_cold and ff_hot after extraction (``signoff run
+       signoff/rectifier.toml`` on 362190c), against -1.69, -1.23 and
+       -2.11 % on cb0a764.
+   * - 47
+     - The CI budget's own items need more core time than 2 cores have
+     - serious
+     - 3,600 s less the measured 1,624 s leaves about 3,950 core-seconds.
+       The items counted as about 1,000 ms of simulation come to at least
+       1,228 ms (240 conversion runs of 3 ms, 6 of 8 ms, 9 restart runs of
+       40 ms, up to 9 startup runs of 20 ms) before standby and the stretch
+       runs, which at 4 s/ms is 1.3 times what is left, with nothing for the
+       layout checks or fault rebuilds.
+     - The budget is built from counted runs and their simulated lengths
+       (about 2,570 ms), with 600 core-seconds set aside for layout checks
+       and rebuilds, which allows at most 1.3 s per simulated ms on the
+       extracted rectifier. The maximum step, initial conditions, resistor
+       segments, fingers and keeper frequency are design inputs.
+     - CI held to 2 cores by taskset, with the whole rectifier, its run
+       count and simulated time in the closing note of part 6. The bias's
+       share is the benchmark of ``doc/bias.md``.
+     - Open. The doubler of the runaway study costs 6.26 s a simulated ms
+       after extraction at 1 us with the drawn bias and 3.18 s with the law
+       stand-in (``studies/bias_cost.txt`` on 3b3bcbf), both over 1.3 s, and
+       most of it lies in the switch arrays' extracted wires and fingers.
+       The rectifier's counted runs come with part 6.
+   * - 48
+     - Short conversion runs leave the inverted-ratio fault without a figure
+     - serious
+     - VOUT approaches its final value by about 0.58 a cycle, so a 3-cycle
+       run must start within 2.7 mV of it. The bias_ratio_inverted copy
+       starts from the nominal initial conditions and settles about 7 mV
+       lower, so it stops at the fixed count with no figure, which is no
+       catch. VNEG and the pump capacitors left to the operating point also
+       start the natives at Vgs = 0.
+     - The fixed cycle count is set from the largest start error of any
+       sample or fault copy (at least the probe's 8 cycles), and VNEG and
+       the pump capacitors are in the initial conditions.
+     - The bias_ratio_inverted copy at ss_cold and ff_hot from the nominal
+       initial conditions prints reverse_pct above 2 %, and a sample started
+       40 mV low converges within the count. Both come with the conversion
+       bench in part 6.
+     - Open until part 6 (``plan:faults:bias_ratio_inverted`` on
+       ``signoff/pending``).
+   * - 49
+     - The turn-off delay misses 3 us at ss_cold once fed from the drawn bias
+     - serious
+     - 3.69 and 3.20 us after extraction against the stand-in's 2.35 us.
+       The drawn bias's extra current at ss_cold (21.7 against 18.4 nA a
+       unit) comes from the coefficient that the combined library drops.
+       With it applied R rises 1.17 times from 25 to -40 C and the unit
+       falls to about 18.5 nA, so the delays on silicon would be longer
+       still.
+     - The 3 us budget stands, met after extraction fed from the drawn bias,
+       and again with the coefficient applied to R and RF. The cause is
+       found before it is mended.
+     - The delay bench at ss_cold, extracted, fed from the drawn bias, with
+       and without the coefficient, in the comparator repair (issue 29).
+     - Open (``plan:bias:comparator_delay`` on ``signoff/pending``). With
+       the coefficient applied the redrawn bias gives 18.4 and 17.4 nA a
+       unit at ss_cold with tc1 of -1.47e-3 and -2.47e-3, against 20.4 nA
+       without it (``studies/bias_tc.txt``).
+   * - 50
+     - The bias's phase margin was measured only at 2.0 V
+     - serious
+     - RF sets MF's current from VDD, so at ss_cold it falls about 2, 4 and
+       13 times at 1.5, 1.2 and 1.0 V, and the pole at PG with it. A
+       two-pole estimate turns the 48 degrees of a 5 pF fix at 2.0 V into
+       about 37, 26 and 14 degrees at 1.5, 1.2 and 1.0 V.
+     - At least 45 degrees of phase margin and 10 dB of gain margin at
+       every corner from the bias's wake-up supply to 2.0 V. The bias has
+       1.82 pF from A to PG and 5.46 pF from A to ground, RF of 3,000
+       squares and a short M23.
+     - Bench ``loop`` (``xschem/tb_loop.sch``) with rows loop_pm and
+       loop_gm at 1.0, 1.2, 1.5 and 2.0 V, ``tests/loop_bench.test.tcl``,
+       and the response to a 50 mV step of VDD in ``studies/bias_step.tcl``.
+     - In place. The lowest margins after extraction are 57.5, 59.9 and
+       58.1 degrees and 19.6, 19.1 and 20.1 dB at tt, ss_cold and ff_hot
+       (``signoff run signoff/rectifier.toml`` on 362190c), against 16.6,
+       14.9 and 19.3 degrees on the bias extracted at 6532058.
+   * - 51
+     - A compensation capacitor from A to VDD holds the bias off while VDD
+       rises
+     - serious
+     - The capacitor makes A follow VDD, so at ss_cold the PMOS carry about
+       9 pA and the loop pulls A down with about 63 pA, while a passive start
+       at 32 V/s pushes 160 pA into 5 pF. The bias stays off through the
+       range where COMP1 must wake, and once the ramp slows it needs about
+       2 ms to start, against 0.9 ms of start-up margin.
+     - The compensation goes to ground (CA) and across the follower (CC),
+       never to VDD.
+     - Bench ``bias_start`` (``xschem/tb_bias_start.sch``), VDD ramped at
+       32 V/s from 0 V and stepped from 0.3 to 1.2 V, with rows
+       start_ramp_ss_cold, start_ramp_tt, start_ramp_ff_hot and start_step,
+       and ``tests/bias_start_bench.test.tcl``. The startup bench with the
+       drawn bias comes in part 7.
+     - In place. After extraction IR reaches 90 % at 0.992, 0.805 and
+       0.649 V of the ramp and 127, 55 and 23 us after the step at ss_cold,
+       tt and ff_hot (``signoff run signoff/rectifier.toml`` on 362190c).
+   * - 52
+     - The VOUT guard stops the conversion bench's own two-start test
+     - minor
+     - The steady VOUT is 1.924, 1.928 and 1.922 V at tt, ss_cold and
+       ff_hot, so the test's start at 1.05 of it (about 2.02 V) is above a
+       guard at 2 Vp + 10 mV from t = 0, and the test cannot run.
+     - The guard trips when VOUT exceeds the larger of 2 Vp and its starting
+       value by more than 10 mV after t = 0.
+     - The two-start test at every corner, and guard cases 9 and 11 mV past
+       the bound, the second stopping the run, with the conversion bench in
+       part 6.
+     - Open until part 6.
    * - 53
      - The runaway can recur at other nodes held only by res_xhigh_po and
        capacitance
@@ -883,9 +995,9 @@ Every row that a finding adds to the project's own configuration stands in
        tests' stand-ins 0.4 and 0.6 V past each rail. The startup and
        restart benches watching MB2's gate come with parts 7 and 8.
      - In place for the comparator, offset, bias and study benches. The
-       lister finds no such node in either comparator and 77 in the bias
-       (PGC and the joints of R and RF), each labelled in the layout so that
-       the extracted netlist names it.
+       lister finds no such node in either comparator and 22 in the bias as
+       redrawn for finding 50 (PGC and the joints of R and RF, 77 before),
+       each labelled in the layout so that the extracted netlist names it.
    * - 54
      - CACE and the plain ngspice fallback integrate with the trapezoidal
        rule
@@ -935,7 +1047,10 @@ Every row that a finding adds to the project's own configuration stands in
        benches' settings and maximum step on the extracted netlists, with
        the absolute figure written beside the budget.
      - The benchmark of the bias repair (issue 28) in ``doc/bias.md``.
-     - Open until the bias repair.
+     - Open. The drawn bias costs 1.97, 2.12 and 2.34 times the law stand-in
+       after extraction at 1, 0.25 and 2 us, against 1.5, down from 3.86,
+       3.74 and 3.02 before the repair (``plan:bias:transient_cost`` on
+       ``signoff/pending``).
    * - 57
      - The comparators' wake-up rows use a DC sweep that the drawn bias makes
        unreliable

@@ -15,7 +15,7 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make, Python
 | Command | Does |
 |---|---|
 | `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, holds the comparators' offsets to Equation 4 and to the kit's mismatch and the quiescent current to a hand calculation (`make agree`), then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
-| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage and runaway studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
+| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias, bias start-up, loop and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage, runaway and bias studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
 
 The testbenches are xschem schematics, `xschem/tb_NAME.sch`, which the build netlists into the decks that signoff runs (`build/benches/tb_NAME.spice`); nobody edits a deck by hand. Every simulation that signoff or CACE runs, and every one under the plain ngspice header of the studies and tests (`matching::header` in `studies/matching.tcl`), loads `signoff/options.spice`, which sets the gear method and reltol = 1e-4, so no deck sets either itself. `cace/primitives.yaml` drives the switch and matching testbenches through CACE over five process files, both resistor and capacitor extremes, three temperatures and two supplies, on the schematic netlists and on signoff's extraction. `make cace-full` runs every point of it, which CI does not, and `doc/cace_primitives.md` holds the summary of that run. On a machine without CACE, `signoff sim` runs the same decks at signoff's corners with plain ngspice.
 
@@ -32,7 +32,7 @@ The sweep is signed off in five configurations: `signoff/primitives.toml` holds 
 | `mimcap_plates_swapped` | passives | a capacitor's netlist line names the bottom plate first | LVS |
 | `xres_fold_joint_missing` | passives | the last fold joint of a folded resistor is left out, so B is cut off from the rest | LVS |
 
-The comparators COMP1 and COMP2 of the rectifier are drawn from the primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, and their schematics `xschem/ubc_n.sch` and `ubc_p.sch` are netlisted with the subcircuits they place into the netlists that LVS compares. The supply-independent bias that feeds them is drawn by `design/bias.tcl` from `xschem/bias.sch`. `signoff/rectifier.toml` holds all three to DRC and LVS and runs the offset, comparator, bias and quiescent testbenches on their extracted netlists. `doc/comparators.md` and `doc/bias.md` are their references.
+The comparators COMP1 and COMP2 of the rectifier are drawn from the primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, and their schematics `xschem/ubc_n.sch` and `ubc_p.sch` are netlisted with the subcircuits they place into the netlists that LVS compares. The supply-independent bias that feeds them is drawn by `design/bias.tcl` from `xschem/bias.sch`. `signoff/rectifier.toml` holds all three to DRC and LVS and runs the offset, comparator, bias, bias start-up, loop and quiescent testbenches on their extracted netlists. `doc/comparators.md` and `doc/bias.md` are their references.
 
 `.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs `make test`, `make signoff`, `make agree` and `make cace`, and prints `signoff/pending`.
 
@@ -48,8 +48,8 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `doc/comparators.md` | the comparators' reference, with their budgets and figures |
 | `doc/bias.md` | the bias's reference, with its currents, wake-up supplies and the quiescent current |
 | `primitives/` | the sweep and its build script |
-| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, the run of both comparators fed from the bias, and the runaway of the doubler's transient against a control from the cells of 0c58dd9 (record in `studies/runaway.txt`) |
-| `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p, passives and feedback for the families' own rows, offset, comparator, bias and quiescent for the rectifier's, and biased and runaway for the studies), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
+| `studies/` | one-off studies: the tap distance at which Magic flags LU.2, operating points of nfet_03v3_nvt for the bypass devices, the matching of mirror and pair sizes, the values of the resistor and capacitor cells, the comparators' input stage, the configuration of their corner crossings, the run of both comparators fed from the bias, the runaway of the doubler's transient against a control from the cells of 0c58dd9 (record in `studies/runaway.txt`), and the drawn bias with the resistor's temperature coefficient applied, in the doubler's transient and after a step of its supply (records in `studies/bias_tc.txt`, `bias_cost.txt` and `bias_step.txt`) |
+| `xschem/` | the block schematics and symbols (`ubc_n`, `ubc_p`, `bias`), the testbenches (switch and matching for the locked rows, mos, bypass, matching_p, passives and feedback for the families' own rows, offset, comparator, bias, bias_start, loop and quiescent for the rectifier's, and biased and runaway for the studies), the testbench stand-in of the bias law `law_bias.sch`, CACE's device under test `primitives.sch` and the project's `xschemrc` |
 | `cace/` | the CACE datasheet of the primitives and its templates, which wrap the testbenches |
 | `scripts/delta_v.tcl` | the built-in comparator offsets from Equation 4 of the unbalanced-biased comparator paper |
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
