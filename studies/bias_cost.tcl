@@ -196,41 +196,6 @@ proc bias_cost::extract {} {
     }
 }
 
-# subcircuits of several netlist texts, each once; a name defined twice with
-# different contents fails
-proc bias_cost::merge {texts} {
-    set seen [dict create]
-    set merged ""
-    foreach text $texts {
-        set inside ""
-        foreach line [split $text \n] {
-            if {$inside eq ""} {
-                if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-                    set inside $name
-                    set block "$line\n"
-                } elseif {![regexp {^\s*(\*.*)?$} $line]} {
-                    error "a line outside any subcircuit: $line"
-                }
-                continue
-            }
-            append block "$line\n"
-            if {[regexp -nocase {^\.ends\M} $line]} {
-                if {![dict exists $seen $inside]} {
-                    dict set seen $inside $block
-                    append merged $block
-                } elseif {[dict get $seen $inside] ne $block} {
-                    error "$inside is defined twice, differently"
-                }
-                set inside ""
-            }
-        }
-        if {$inside ne ""} {
-            error "a netlist ends inside subcircuit $inside"
-        }
-    }
-    return $merged
-}
-
 # element lines
 
 proc bias_cost::element {line} {
@@ -743,22 +708,22 @@ proc bias_cost::cells {bias schematic edits extracted} {
     if {$bias eq "drawn"} {
         lappend names bias
     }
-    set texts {}
+    set named {}
     foreach name $names {
         if {$name in $schematic} {
-            lappend texts [runaway::read_text [file join $root build spice $name.spice]]
+            lappend named $name [runaway::read_text [file join $root build spice $name.spice]]
         } else {
             set text [runaway::read_text [dict get $extracted $name]]
             if {[llength $edits] > 0} {
                 set text [edit $text $edits]
             }
-            lappend texts $text
+            lappend named $name $text
         }
     }
     if {$bias eq "law"} {
-        lappend texts [law_bias]
+        lappend named law_bias [law_bias]
     }
-    return [merge $texts]
+    return [runaway::merge_texts $named]
 }
 
 # the study

@@ -299,20 +299,29 @@ proc runaway::verdict {result raw vp stop_time} {
 # subcircuits of several netlists, each once; a name defined twice with
 # different contents fails
 proc runaway::merge {paths} {
-    set seen [dict create]
-    set text ""
+    set named {}
     foreach path $paths {
         if {![file isfile $path]} {
             error "missing netlist $path"
         }
+        lappend named $path [read_text $path]
+    }
+    return [merge_texts $named]
+}
+
+# the same for netlist texts, each given with the name that errors use
+proc runaway::merge_texts {named} {
+    set seen [dict create]
+    set text ""
+    foreach {label netlist} $named {
         set inside ""
-        foreach line [split [read_text $path] \n] {
+        foreach line [split $netlist \n] {
             if {$inside eq ""} {
                 if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
                     set inside $name
                     set block "$line\n"
                 } elseif {![regexp {^\s*(\*.*)?$} $line]} {
-                    error "$path has a line outside any subcircuit: $line"
+                    error "$label has a line outside any subcircuit: $line"
                 }
                 continue
             }
@@ -322,13 +331,13 @@ proc runaway::merge {paths} {
                     dict set seen $inside $block
                     append text $block
                 } elseif {[dict get $seen $inside] ne $block} {
-                    error "$inside is defined differently in $path"
+                    error "$inside is defined differently in $label"
                 }
                 set inside ""
             }
         }
         if {$inside ne ""} {
-            error "$path ends inside subcircuit $inside"
+            error "$label ends inside subcircuit $inside"
         }
     }
     return $text
