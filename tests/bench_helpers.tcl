@@ -74,6 +74,17 @@ proc bench::watched {text} {
     return $text$stubs
 }
 
+# the bench's deck with one watched node taken out of its list, written to
+# path, and the listed nodes that the shortened deck leaves unwatched
+proc bench::unwatched_without {deck netlists node path} {
+    set text [matching::read_text $deck]
+    if {![regsub -nocase "(\\s)[string map {. \\.} $node](\\s)" $text {\1\2} text]} {
+        error "the bench does not watch $node"
+    }
+    matching::write_text $path $text
+    return [watch::unwatched $path $netlists]
+}
+
 proc bench::stub {block path} {
     return watched_${block}_[string map {. _} $path]
 }

@@ -213,13 +213,7 @@ harness::case "the bench watches every listed node of both bias copies" {
 }
 harness::case "a watch list without the last listed node of the step copy fails the check" {
     set node xstep.[lindex [watch::listed [lindex $netlists 2]] end]
-    set text [matching::read_text $deck]
-    if {![regsub -nocase "(\\s)[string map {. \\.} $node](\\s)" $text {\1\2} text]} {
-        error "the bench does not watch $node"
-    }
-    set short [file join $runs short.spice]
-    matching::write_text $short $text
-    harness::equal $node [watch::unwatched $short $netlists]
+    harness::equal $node [bench::unwatched_without $deck $netlists $node [file join $runs short.spice]]
 }
 
 harness::case "the bench prints its figures, nothing else under a name and no error" {
