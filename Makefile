@@ -23,9 +23,9 @@ CACE_VENV = build/cace-venv
 CACE = $(CACE_VENV)/bin/cace
 CACE_JOBS = $(shell nproc)
 
-.PHONY: all tools build signoff agree cace cace-full test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
+.PHONY: all tools build signoff agree floating cace cace-full test clean $(addprefix build-,$(PRIMITIVES)) $(addprefix signoff-,$(CONFIGS))
 
-all: signoff agree cace
+all: signoff agree floating cace
 
 tools:
 	@for tool in magic netgen ngspice klayout xschem tclsh signoff; do \
@@ -64,6 +64,12 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 agree:
 	tclsh scripts/offset_agree.tcl build/signoff/rectifier/spec/offset
 	tclsh scripts/quiescent_agree.tcl build/signoff/rectifier/spec/values.csv
+
+# every node of the blocks' extraction reaches a pin, wells included,
+# which LVS cannot see once a cell's well pins carry no device
+floating:
+	signoff extract signoff/rectifier.toml
+	tclsh scripts/floating_nodes.tcl $(BLOCKS:%=build/extracted/%.spice)
 
 # a failed install leaves no stamp, so the next make tries again
 $(CACE_VENV)/installed-$(CACE_VERSION):

@@ -43,6 +43,7 @@ run_suite cace_agree tclsh tests/cace_agree.test.tcl
 run_suite options tclsh tests/options.test.tcl
 run_suite netlist tclsh tests/netlist.test.tcl
 run_suite watch_nodes tclsh tests/watch_nodes.test.tcl
+run_suite floating_nodes tclsh tests/floating_nodes.test.tcl
 run_suite comparator_bench tclsh tests/comparator_bench.test.tcl
 run_suite quiescent_bench tclsh tests/quiescent_bench.test.tcl
 run_suite bias_bench tclsh tests/bias_bench.test.tcl

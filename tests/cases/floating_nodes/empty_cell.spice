@@ -1,0 +1,3 @@
+* a cell without an element
+.subckt empty_cell VDD GND
+.ends

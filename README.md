@@ -14,8 +14,8 @@ The project needs Magic, Netgen, ngspice, KLayout, xschem, Tcl, GNU make, Python
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, holds the comparators' offsets to Equation 4 and to the kit's mismatch and the quiescent current to a hand calculation (`make agree`), then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
-| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias, bias start-up, loop and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage, runaway and bias studies, of the integration options that every simulation loads, and of the node lister behind the testbenches' runaway guards; the last line reads `N passed, N failed` |
+| `make` | builds every layout, netlist, symbol and testbench from source, runs `signoff run` on each configuration in `signoff/` side by side, holds the comparators' offsets to Equation 4 and to the kit's mismatch and the quiescent current to a hand calculation (`make agree`), checks that every node of the blocks' extraction reaches a pin (`make floating`), then runs each CACE datasheet in `cace/` at its typical point and holds CACE's figure there to signoff's own within 1 % |
+| `make test` | builds the sweep, installs CACE and runs the unit tests of every generator, the ΔV script's tests, the ngspice check of sweep points, the tests of the bench decks, of the comparator, bias, bias start-up, loop and quiescent testbenches, of the symbols, of the placement helpers, of the netlister and of the CACE, offset and quiescent agreement checks, the tests of the passives, native leakage, runaway and bias studies, of the integration options that every simulation loads, of the node lister behind the testbenches' runaway guards and of the floating-node check; the last line reads `N passed, N failed` |
 
 The testbenches are xschem schematics, `xschem/tb_NAME.sch`, which the build netlists into the decks that signoff runs (`build/benches/tb_NAME.spice`); nobody edits a deck by hand. Every simulation that signoff or CACE runs, and every one under the plain ngspice header of the studies and tests (`matching::header` in `studies/matching.tcl`), loads `signoff/options.spice`, which sets the gear method and reltol = 1e-4, so no deck sets either itself. `cace/primitives.yaml` drives the switch and matching testbenches through CACE over five process files, both resistor and capacitor extremes, three temperatures and two supplies, on the schematic netlists and on signoff's extraction. `make cace-full` runs every point of it, which CI does not, and `doc/cace_primitives.md` holds the summary of that run. On a machine without CACE, `signoff sim` runs the same decks at signoff's corners with plain ngspice.
 
@@ -34,7 +34,7 @@ The sweep is signed off in five configurations: `signoff/primitives.toml` holds 
 
 The comparators COMP1 and COMP2 of the rectifier are drawn from the primitives by `design/ubc_n.tcl` and `design/ubc_p.tcl`, and their schematics `xschem/ubc_n.sch` and `ubc_p.sch` are netlisted with the subcircuits they place into the netlists that LVS compares. The supply-independent bias that feeds them is drawn by `design/bias.tcl` from `xschem/bias.sch`. `signoff/rectifier.toml` holds all three to DRC and LVS and runs the offset, comparator, bias, bias start-up, loop and quiescent testbenches on their extracted netlists. `doc/comparators.md` and `doc/bias.md` are their references.
 
-`.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs `make test`, `make signoff`, `make agree` and `make cace`, and prints `signoff/pending`.
+`.ci/run` installs what it needs from Debian's packages, checks that the tools are present, runs `make test`, `make signoff`, `make agree`, `make floating` and `make cace`, and prints `signoff/pending`.
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of the rectifier and the monitor until the rows listed there are met. The combined model library that signoff simulates drops the temperature coefficient of res_xhigh_po, so `signoff/pending` carries a 'tool:' row for it, and `tclsh studies/passives.tcl` prints every sweep resistor with the coefficient applied.
 
@@ -55,6 +55,7 @@ Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 | `scripts/sim_point.tcl` | on-resistance of a transistor netlist at tt in ngspice, which fails on a size with no model |
 | `scripts/netlist.tcl` | netlists the testbenches, and fails on a missing symbol, an unlabelled pin or a deck without measurements; with `-block`, netlists a block schematic and appends the subcircuits it places |
 | `scripts/watch_nodes.tcl` | lists the nodes of a block netlist whose only DC path runs through res_xhigh_po, which every transient testbench watches, and with `-deck` names each one that a testbench deck leaves unwatched |
+| `scripts/floating_nodes.tcl` | names every node of a flat extracted cell that no resistor, transistor channel or port joins to a pin, such as a well whose tap reaches no net, which LVS of a flattened cell cannot see; a resistor of 1 GOhm or more counts as the extractor's stand-in and not as a path |
 | `scripts/offset_agree.tcl` | holds the comparators' mean offsets over signoff's 40 samples to Equation 4, and their spreads to a hand calculation from the kit's mismatch |
 | `scripts/quiescent_agree.tcl` | holds the quiescent current at tt to a hand calculation from the bias law and the mirror ratios |
 | `scripts/cace_agree.tcl` | compares CACE's figure of a bench with signoff's schematic figure at one of signoff's corners |
