@@ -204,8 +204,9 @@ proc bias::draw {} {
     port GND metal1 [expr {$x - $rail}] 0 [expr {$x + $rail}] $rail
 
     # supply: the sources of the long devices onto their rings, a rail
-    # along each row's rings, and the two rails joined on metal 2 through
-    # the gap that both rows leave at the left
+    # along each row's rings, the two rails joined on metal 2 through the
+    # gap that both rows leave at the left, and row A's rail carried on
+    # to the strap that ties MF's deep n-well
     foreach {source x} [list SA [from_right xcore SA [expr {2 * $signal}]] SB [from_left xcore SB [expr {2 * $signal}]]] {
         route VDD metal3 $signal [list [list $x [mid xcore $source y]] [list $x [mid xcore B y]]] \
             [list xcore $source] {xcore B}
@@ -228,6 +229,7 @@ proc bias::draw {} {
     arotile::place::via metal1 metal2 $x $a_rail $signal
     route VDD metal2 $signal [list [list $x $a_rail] [list $x $b_rail] metal1 [list [expr {$x + $signal}] $b_rail]]
     set x [from_left xmf NW $signal]
+    route VDD metal1 $rail [list [list [mid xcp2 B x] $a_rail] [list $x $a_rail]] {xcp2 B}
     arotile::place::via metal1 metal3 $x $a_rail $signal
     route VDD metal3 $signal [list [list $x $a_rail] [list $x [mid xmf NW y]]] {} {xmf NW}
     set x [mid xibn1 B x]
