@@ -1080,3 +1080,10 @@ Every row that a finding adds to the project's own configuration stands in
      - In place for the comparator, offset, bias and study benches. The
        conversion, startup and restart benches bring it per period with
        parts 6 to 8.
+   * - 59
+     - MF's deep n-well reached no net
+     - minor
+     - The well floated under PG, and LVS of the flattened bias matched.
+     - Row A's supply rail reaches MF's well strap.
+     - ``make floating`` on the blocks' extraction.
+     - In place.

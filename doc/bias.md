@@ -57,7 +57,7 @@ A finger of a PMOS with a guard ring can be at most about 28 um wide before its 
 
 ## Results
 
-The figures after the change are those of `signoff run signoff/rectifier.toml` on the extracted netlists of 362190c (build/signoff/rectifier/spec/values.csv and each bench's log). The figures before are those of the same command on cb0a764, the last run of the bias before it was compensated, except the loop margins, which come from the loop bench run on the bias extracted at 6532058 (see Loop below).
+The figures after the change are those of `signoff run signoff/rectifier.toml` on the extracted netlists of 54e2c03 (build/signoff/rectifier/spec/values.csv and each bench's log). The figures before are those of the same command on cb0a764, the last run of the bias before it was compensated, except the loop margins, which come from the loop bench run on the bias extracted at 6532058 (see Loop below).
 
 | Figure | Budget | Before, tt | ss_cold | ff_hot | After, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The figures after the change are those of `signoff run signoff/rectifier.toml` o
 | ratio_n | within 2 % | 0.00 % | 0.00 % | 0.00 % | 0.00 % | 0.00 % | 0.00 % |
 | ratio_p | within 2 % | -1.69 % | -1.23 % | -2.11 % | -1.22 % | -0.93 % | -1.48 % |
 | wake_ir, IR within 10 % | 0.95, 1.0 and 0.8 V | 0.811 V | 0.999 V | 0.654 V | 0.810 V | 0.998 V | 0.664 V |
-| loop_pm, lowest over the supplies | at least 45 deg | 16.6 deg | 14.9 deg | 19.3 deg | 57.5 deg | 59.9 deg | 58.1 deg |
+| loop_pm, lowest over the supplies | at least 45 deg | 16.6 deg | 14.9 deg | 19.3 deg | 57.5 deg | 59.8 deg | 58.1 deg |
 | loop_gm, lowest over the supplies | at least 10 dB | 9.1 dB | 8.3 dB | 10.3 dB | 19.6 dB | 19.1 dB | 20.1 dB |
 | area | | 24,630 um² | | | 37,215 um² | | |
 
@@ -81,7 +81,7 @@ The bias reaches IR within 10 % at 0.998 V at ss_cold, 2 mV inside its budget, b
 
 ## Loop
 
-The phase and gain margins at each supply are those of the loop bench of 362190c, after the change in the signoff run above, and before it in a plain ngspice run of the same decks with the bias that `signoff extract signoff/rectifier.toml` makes at 6532058. The gain margin is the lower one whenever |T| crosses -180 degrees more than once.
+The phase and gain margins at each supply are those of the loop bench of 54e2c03, after the change in the signoff run above, and before it in a plain ngspice run of the same decks with the bias that `signoff extract signoff/rectifier.toml` makes at 6532058. The gain margin is the lower one whenever |T| crosses -180 degrees more than once.
 
 | Corner | Supply | PM before | PM after | GM before | GM after | Unity gain before | after |
 |---|---|---|---|---|---|---|---|
@@ -90,17 +90,17 @@ The phase and gain margins at each supply are those of the loop bench of 362190c
 | tt | 1.5 V | 22.0 deg | 65.6 deg | 17.2 dB | 24.5 dB | 73.5 kHz | 15.5 kHz |
 | tt | 2.0 V | 16.6 deg | 71.5 deg | 9.1 dB | 19.6 dB | 99.0 kHz | 17.4 kHz |
 | ss_cold | 1.0 V | 54.6 deg | 93.1 deg | 41.4 dB | 23.5 dB | 8.9 kHz | 3.1 kHz |
-| ss_cold | 1.2 V | 26.3 deg | 59.9 deg | 41.2 dB | 23.6 dB | 39.1 kHz | 9.5 kHz |
+| ss_cold | 1.2 V | 26.3 deg | 59.8 deg | 41.2 dB | 23.6 dB | 39.1 kHz | 9.5 kHz |
 | ss_cold | 1.5 V | 22.6 deg | 65.8 deg | 19.8 dB | 23.6 dB | 65.5 kHz | 12.7 kHz |
 | ss_cold | 2.0 V | 14.9 deg | 72.4 deg | 8.3 dB | 19.1 dB | 94.9 kHz | 14.6 kHz |
 | ff_hot | 1.0 V | 26.2 deg | 58.1 deg | 39.9 dB | 25.2 dB | 50.6 kHz | 14.2 kHz |
-| ff_hot | 1.2 V | 24.7 deg | 61.8 deg | 39.8 dB | 25.2 dB | 65.2 kHz | 16.8 kHz |
+| ff_hot | 1.2 V | 24.7 deg | 61.7 deg | 39.8 dB | 25.2 dB | 65.2 kHz | 16.8 kHz |
 | ff_hot | 1.5 V | 22.8 deg | 67.2 deg | 16.6 dB | 25.2 dB | 83.2 kHz | 19.1 kHz |
 | ff_hot | 2.0 V | 19.3 deg | 76.5 deg | 10.3 dB | 20.1 dB | 106.2 kHz | 21.1 kHz |
 
 The lowest margin after the change lies at the lowest supply at tt and ff_hot and at 1.2 V at ss_cold, where the bias at 1.0 V is barely awake and its loop gain is only 28.5 dB. On the schematic netlists of 0c58dd9 the design review's probe had found 12.4, 8.8 and 16.8 degrees at 2.0 V by voltage injection at MF's gate, against 10.7, 7.5 and 14.7 degrees from this bench on the schematic netlists of 6532058.
 
-The response of IR to a 50 mV step of VDD is a second look at the same loop. `studies/bias_step.tcl` steps the supply by 50 mV in 10 ns with every output held at half the supply, reads the damping factor from the ratio of successive opposite extremes of IR about its final value, and turns it into the phase margin of a two-pole loop. It runs the loop bench on the same extracted netlists, those that `signoff extract signoff/rectifier.toml` makes at 6532058 and after the change (record `studies/bias_step.txt`, run on ae8b9cc, whose bias is that of 2a0f0bf).
+The response of IR to a 50 mV step of VDD is a second look at the same loop. `studies/bias_step.tcl` steps the supply by 50 mV in 10 ns with every output held at half the supply, reads the damping factor from the ratio of successive opposite extremes of IR about its final value, and turns it into the phase margin of a two-pole loop. It runs the loop bench on the same extracted netlists, those that `signoff extract signoff/rectifier.toml` makes at 6532058 and after the change (record `studies/bias_step.txt`, run on 54e2c03).
 
 | Corner | Supply | Step PM before | Loop PM before | Step PM after | Loop PM after | First peak of IR before | after |
 |---|---|---|---|---|---|---|---|
@@ -115,31 +115,31 @@ The two agree within 7 % wherever the loop is near two-pole. At ss_cold and 1.0 
 
 ## Start-up
 
-The start-up figures come from the `bias_start` bench in the same signoff run of 362190c. Before the change the same bench gave a step time of 172.6, 363 and 75.4 us at tt, ss_cold and ff_hot on the schematic netlists of 6532058.
+The start-up figures come from the `bias_start` bench in the same signoff run of 54e2c03. Before the change the same bench gave a step time of 172.6, 363 and 75.4 us at tt, ss_cold and ff_hot on the schematic netlists of 6532058.
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | t_ramp_ms, from 0 V at 32 V/s | | 25.15 ms | 31.00 ms | 20.27 ms |
 | v_ramp_v, supply at that time | start_ramp, 0.95, 1.0 and 0.8 V | 0.805 V | 0.992 V | 0.649 V |
-| t_step_us, from a step of 0.3 to 1.2 V | start_step, at most 900 us | 54.6 us | 127.1 us | 23.2 us |
+| t_step_us, from a step of 0.3 to 1.2 V | start_step, at most 900 us | 54.7 us | 127.2 us | 23.3 us |
 
 CA holds A near ground while VDD rises, so MF keeps PG low and the PMOS on, and the compensation helps the start rather than holding it back. The step times fell to about a third of those before. Which of the changes brought that was not run separately.
 
 ## Transient cost
 
-The rectifier's CI budget allows 1.3 s of analysis a simulated ms for the whole extracted rectifier (finding 47). `studies/bias_cost.tcl` measures what the bias adds. It runs the doubler of the runaway study (`xschem/tb_runaway.sch` at tt, Vp = 1.0 V, 8 ms, no mismatch) under `signoff/options.spice`, once with the comparators fed from the drawn bias and once from the law stand-in `xschem/law_bias.sch`, on the schematic netlists and on the extracted ones, at maximum steps of 0.25, 1 and 2 us. Each time is ngspice's analysis time, one thread, the least of two runs with at most two at a time. The record is `studies/bias_cost.txt`, made by `tclsh studies/bias_cost.tcl -extract -set cost,reason -step 1u,0.25u,2u -repeat 2 -workers 2` on 3b3bcbf, whose cells are those of 2a0f0bf.
+The rectifier's CI budget allows 1.3 s of analysis a simulated ms for the whole extracted rectifier (finding 47). `studies/bias_cost.tcl` measures what the bias adds. It runs the doubler of the runaway study (`xschem/tb_runaway.sch` at tt, Vp = 1.0 V, 8 ms, no mismatch) under `signoff/options.spice`, once with the comparators fed from the drawn bias and once from the law stand-in `xschem/law_bias.sch`, on the schematic netlists and on the extracted ones, at maximum steps of 0.25, 1 and 2 us. Each time is ngspice's analysis time, one thread, the least of two runs with at most two at a time. The record is `studies/bias_cost.txt`, made by `tclsh studies/bias_cost.tcl -extract -set cost,reason -step 1u,0.25u,2u -repeat 2 -workers 2` on 485eff4, whose cells are those of 54e2c03.
 
 | Step | Drawn, schematic | Law, schematic | Drawn, extracted | Law, extracted | Drawn / law, extracted |
 |---|---|---|---|---|---|
-| 1 us | 2.13 s/ms | 0.22 s/ms | 6.26 s/ms | 3.18 s/ms | 1.97 |
-| 0.25 us | 5.88 s/ms | 0.59 s/ms | 17.51 s/ms | 8.25 s/ms | 2.12 |
-| 2 us | 1.45 s/ms | 0.14 s/ms | 4.73 s/ms | 2.02 s/ms | 2.34 |
+| 1 us | 2.51 s/ms | 0.23 s/ms | 7.59 s/ms | 3.46 s/ms | 2.19 |
+| 0.25 us | 6.60 s/ms | 0.67 s/ms | 20.93 s/ms | 9.10 s/ms | 2.30 |
+| 2 us | 1.68 s/ms | 0.16 s/ms | 5.70 s/ms | 2.43 s/ms | 2.35 |
 
 Before the change the same command on 9182620, whose bias is that of 6532058, gave 6.53 and 15.62 s/ms for the drawn bias on the schematic and extracted at 1 us, 0.38 and 4.05 s/ms for the law stand-in, and 3.86, 3.74 and 3.02 for drawn over law extracted at 1, 0.25 and 2 us. That record was not committed. The law decks are the same in both runs, yet their times differ by 21 to 64 % with the load of the machine, so only the ratios within one run compare.
 
-The drawn bias costs 1.97 times the law stand-in at 1 us, against the 1.5 that the repair aims at, and every extracted figure is over the 1.3 s budget, the law stand-in's own included (`plan:bias:transient_cost` on `signoff/pending`). The drawn bias adds 957 equations to the extracted doubler, most of them the five inner nodes that the kit's subcircuit gives each of its 177 transistor fingers. Cutting the res_xhigh_po segments from 79 to 24 and the rest of the redraw took the ratio from 3.86 to 1.97. Fewer and wider fingers are limited by the 28 um at which a guarded PMOS still meets LU.2, which would remove under a third of the PMOS fingers. The source widths themselves are set by the wake-up supply at ss_cold.
+The drawn bias costs 2.19 times the law stand-in at 1 us, against the 1.5 that the repair aims at, and every extracted figure is over the 1.3 s budget, the law stand-in's own included (`plan:bias:transient_cost` on `signoff/pending`). The drawn bias adds 956 equations to the extracted doubler, most of them the five inner nodes that the kit's subcircuit gives each of its 177 transistor fingers. Cutting the res_xhigh_po segments from 79 to 24 and the rest of the redraw took the ratio from 3.86 to about 2. Fewer and wider fingers are limited by the 28 um at which a guarded PMOS still meets LU.2, which would remove under a third of the PMOS fingers. The source widths themselves are set by the wake-up supply at ss_cold.
 
-The law stand-in costs 14.3 times as much after extraction as on the schematic at 1 us, and the record's variants find why. With the switches' wire resistors shorted it saves 61 % of that excess, with the switches' identical fingers merged 37 %, and with both 99 %, which brings it to 1.15 times the schematic run. The extracted switches hold 1,401 wire resistors between 48 fingers, which fill the matrix (5,584 fill-in entries against 210 on the schematic). The comparators' extracted fingers and parasitic capacitors account for most of the rest. The cost of the rectifier's runs therefore lies mainly in how the switch arrays are extracted, which the whole rectifier layout of part 9 must settle.
+The law stand-in costs 15.1 times as much after extraction as on the schematic at 1 us, and the record's variants find why. With the switches' wire resistors shorted it saves 54 % of that excess, with the switches' identical fingers merged 31 %, and with both 98 %, which brings it to 1.26 times the schematic run. The extracted switches hold 1,401 wire resistors between 48 fingers, which fill the matrix (5,584 fill-in entries against 210 on the schematic). The comparators' extracted fingers and parasitic capacitors account for most of the rest. The cost of the rectifier's runs therefore lies mainly in how the switch arrays are extracted, which the whole rectifier layout of part 9 must settle.
 
 Each run's conversion figures agree within 0.12 % of VCE and 1.1 % of PCE, and the drawn bias gives 0.64 to 0.75 % less PCE than the law stand-in at every step.
 
@@ -149,4 +149,4 @@ The combined library gives the body of res_xhigh_po no temperature coefficient (
 
 ## Not covered yet
 
-The offset bench still feeds the comparators from the bias law, so the mismatch of the bias's sources is not in the offset spread. The comparators fed from the redrawn bias have not been run, so the turn-off delays of `plan:bias:comparator_delay` (2.72 and 2.71 us at tt, 3.69 and 3.20 us at ss_cold, 2.05 and 2.37 us at ff_hot on cb0a764) are those of the earlier bias until the comparator repair runs them again. The bias has no CACE datasheet and no run at the corner crossings yet, and the bias_ratio_inverted fault comes with the rectifier's layout and conversion bench.
+The offset bench still feeds the comparators from the bias law, so the mismatch of the bias's sources is not in the offset spread. Fed from this bias, the comparators turn off in 2.71 and 2.75 us at tt, 3.70 and 3.30 us at ss_cold and 1.99 and 2.30 us at ff_hot (COMP1 and COMP2, `signoff sim studies/bias_comparators.toml biased` on 54e2c03, after extraction), so `plan:bias:comparator_delay` stays open at ss_cold. The bias has no CACE datasheet and no run at the corner crossings yet, and the bias_ratio_inverted fault comes with the rectifier's layout and conversion bench.

@@ -144,4 +144,4 @@ The highest wake-up supply of COMP2 is 1.00 V at sf and -40 C, within the 1.05 V
 
 ## Not covered yet
 
-The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.76 us (COMP1) and 3.20 us (COMP2) at ss_cold (`signoff sim studies/bias_comparators.toml biased` on f7d90bb, after extraction), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
+The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.70 us (COMP1) and 3.30 us (COMP2) at ss_cold (`signoff sim studies/bias_comparators.toml biased` on 54e2c03, after extraction), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.

@@ -59,7 +59,7 @@ Exactly one of `-box` and `-around` is given. A bare ring has the single port B,
 
 ## Isolated p-well
 
-In an isolated p-well the NMOS body B is a p+ ring inside a deep n-well. Around it lie the n-well ring on the deep n-well's edge with its n+ tap ring (NW, to VDD in the rectifier) and a p+ ring in the substrate (GR, to GND). The n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and both p+ rings keep 0.43 um from it, so that the n+ tap at its least n-well enclosure of 0.33 um stays 0.76 um from either (difftap.20). A p+ ring to GND inside the well would tie the body to ground, so none is drawn there.
+In an isolated p-well the NMOS body B is a p+ ring inside a deep n-well. Around it lie the n-well ring on the deep n-well's edge with its n+ tap ring (NW, to VDD in the rectifier) and a p+ ring in the substrate (GR, to GND). The n-well ring overlaps the deep n-well by 1.03 um inside and 0.4 um outside (nwell.6 and nwell.5a), and both p+ rings keep 0.43 um from it, so that the n+ tap at its least n-well enclosure of 0.33 um stays 0.76 um from either (difftap.20). A p+ ring to GND inside the well would tie the body to ground, so none is drawn there. The cell's netlist carries no device on NW or GR, so LVS of a block that holds the cell matches even when NW reaches no net. `make floating` finds such a well in the blocks' extraction.
 
 ## Ratioed mirror
 
