@@ -1087,3 +1087,11 @@ Every row that a finding adds to the project's own configuration stands in
      - Row A's supply rail reaches MF's well strap.
      - ``make floating`` on the blocks' extraction.
      - In place.
+   * - 60
+     - Statements held under fewer conditions
+     - minor
+     - At 1.0 V and ss_cold, fed from the drawn bias, COMP1's ratio falls
+       and its offset sign can flip, and at fs the loop loses gain.
+     - Each names its conditions.
+     - None.
+     - In place.

@@ -8,7 +8,7 @@ The core departs from Figure 4 in four ways. The first three serve the wake-up s
 
 1. No PMOS is diode-connected. A diode on M22 would stack that voltage on M24's drain and R, which add about 0.16 V (finding 7), so the core would need more than 1.1 V. The PMOS gates (PG) are instead driven by MF, an NMOS source follower from M24's drain (A) in an isolated p-well with its body on its source, so that PG sits one VGS under A and can fall to ground at a low supply. M23 feeds MF, so that the follower can only hold PG up while the PMOS conduct, and RF loads it to ground. With M23 off, RF pulls PG down and turns every PMOS on, so the core has no state without current and needs no start-up device. The leakage devices ML1 and ML2 of the paper are therefore not drawn.
 2. The core runs at IR of about 60 nA with R of 530 squares (1.37 MOhm at tt) instead of 150 nA at 0.5 MOhm. This keeps the units at the currents that the comparators were sized for and saves 0.18 uA.
-3. Every long PMOS (L = 3 um) feeding a comparator, and M21, sits under a short cascode (L = 0.5 um) whose gate PGC is a tap of RF 14 % below PG. The short device's lower threshold leaves the long one about 0.1 to 0.2 V of drain, so each long device works at nearly the same drain voltage as M22, which keeps the output ratios and IR independent of VDD. The cascodes also keep the drain capacitance of the 360 to 720 um wide sources off the comparators' first-stage outputs: with the long devices' drains on those nodes, the comparators turned off in 5.8 and 10.1 us at tt (the comparator bench fed from an earlier layout), and with cascodes 20 um wide per unit in 3.6 and 3.9 us (`studies/bias_comparators.toml` on a later one). Neither layout is kept.
+3. Every long PMOS (L = 3 um) feeding a comparator, and M21, sits under a short cascode (L = 0.5 um) whose gate PGC is a tap of RF 14 % below PG. The short device's lower threshold leaves the long one about 0.1 to 0.2 V of drain, so each long device works at nearly the same drain voltage as M22, which keeps the output ratios and IR independent of VDD. The cascodes also keep the drain capacitance of the 360 to 720 um wide sources off the comparators' first-stage outputs: with the long devices' drains on those nodes, the comparators turned off in 5.8 and 10.1 us at tt (the comparator bench fed from an earlier layout), and with cascodes 20 um wide per unit in 3.6 and 3.9 us (`studies/bias_comparators.toml` on a later one). Neither layout is kept. This holds at the tt, ss and ff corners. At the kit's fs corner, hot and also cold at 2.0 V, A reaches VDD, the loop loses its gain and the output currents rise with VDD.
 4. The loop from A through MF to PG and the PMOS pair back to A is compensated by MIM capacitors. CC (1.82 pF) from A to PG carries A's swing past the follower at high frequency, so the pole of PG, which RF and the PMOS gates set, drops out of the loop. CA (three cells, 5.46 pF) from A to ground makes A the dominant pole. The capacitors go to ground and not to VDD, because a capacitor from A to VDD lifts A with the supply and holds the PMOS off while VDD rises (finding 51). To the same end RF is 3,000 squares, which gives MF about three times the current of the earlier 10,000 squares, and M23 is short (L = 0.5 um).
 
 M24, M25 and the IBP1 sink are 8 um long. The sink's drain sits near 1.0 V against about 0.6 V on M25, and at L = 4 um its drain conductance left IBP2 : IBP1 up to 2.1 % under 4 : 3. R is drawn in two segments of about 265 squares, and RF in 24 segments (420 squares to the PGC tap in six, 2,580 below it in sixteen), so that the bias holds 24 res_xhigh_po segments instead of 79.
@@ -75,7 +75,7 @@ The figures after the change are those of `signoff run signoff/rectifier.toml` o
 
 The output currents rose by 2.0 to 5.3 % with the change, and the quiescent current by 22 to 24 %, nearly all of it the threefold current of the shorter RF. It stays within its row with room for the keeper, the AWAKE detector and the MB2 gate resistor.
 
-COMP1's ratio is exact to rounding because its two sources are one structure at one drain voltage. COMP2's IBP1 comes from the NMOS sink, whose longer devices bring IBP2 : IBP1 to within 1.5 % of 4 : 3 at every corner. The schematic netlist of the mirror and the pair writes each side as one device of the whole width, which falls in another model bin than the 2 um fingers of the layout, so the same ratio reads +1.3 to +1.6 % on the schematic. Only the extracted figure is the row's.
+COMP1's ratio is exact to rounding because its two sources are one structure at one drain voltage. This holds with the outputs at half the supply. With COMP1 attached at 1.0 V and ss_cold, the IBN2 source leaves saturation and the ratio falls well under 4 : 3. COMP2's IBP1 comes from the NMOS sink, whose longer devices bring IBP2 : IBP1 to within 1.5 % of 4 : 3 at every corner. The schematic netlist of the mirror and the pair writes each side as one device of the whole width, which falls in another model bin than the 2 um fingers of the layout, so the same ratio reads +1.3 to +1.6 % on the schematic. Only the extracted figure is the row's.
 
 The bias reaches IR within 10 % at 0.998 V at ss_cold, 2 mV inside its budget, because the PMOS need most of the supply there.
 

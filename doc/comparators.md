@@ -92,7 +92,7 @@ Both transients are guarded against a numerical runaway. After each transient th
 
 With the res_xhigh_po resistors and the trapezoidal rule (the same run on 0c58dd9), delay_n was 1.35, 2.35 and 0.82 us. The longer res_high_po line adds about 3 % to COMP1's delay at every corner, most likely through its capacitance to the substrate, and moves delay_p by under 0.3 % and the nominal offsets by at most 0.12 mV. gear alone moved the delays by under 0.4 % at tt and ss_cold (the same run on aa840b3).
 
-At 1.0 V and ss_cold COMP1's figure is 1.65 mV nearer zero than at 2.0 V. Its common-source stage then runs from a PMOS below threshold, which most likely lags the ramp; the sign holds. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
+At 1.0 V and ss_cold COMP1's figure is 1.65 mV nearer zero than at 2.0 V. Its common-source stage then runs from a PMOS below threshold, which most likely lags the ramp. Fed from the drawn bias, COMP1's offset at 1.0 V and ss_cold is much nearer zero, because the IBN2 source leaves saturation on COMP1's input diode, and it fails to keep its sign in some mismatch samples. On the schematic netlists the delays are 0.88 and 1.17 us at tt, 1.51 and 1.66 us at ss_cold and 0.54 and 0.88 us at ff_hot (`signoff sim signoff/rectifier.toml comparator --schematic` on 3f3922a), so extraction adds about 55 % to COMP1's delay and 40 % to COMP2's at ss_cold.
 
 ## Offset and mismatch
 
@@ -144,4 +144,4 @@ The highest wake-up supply of COMP2 is 1.00 V at sf and -40 C, within the 1.05 V
 
 ## Not covered yet
 
-The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.70 us (COMP1) and 3.30 us (COMP2) at ss_cold (`signoff sim studies/bias_comparators.toml biased` on 54e2c03, after extraction), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
+The delay and offset are measured with the bias law fed from ideal sources, so the mismatch of the bias circuit's sources is not in the spread above, and the nominal offsets fed from the drawn bias differ from the table's, most at 1.0 V and ss_cold. Fed from the drawn bias, the comparators meet their wake-up budgets but turn off in 3.70 us (COMP1) and 3.30 us (COMP2) at ss_cold (`signoff sim studies/bias_comparators.toml biased` on 54e2c03, after extraction), which stays on `signoff/pending`. The comparators have no CACE datasheet yet. The chatter that a turn-off before the current zero can start, when the remaining current moves into a bypass device and VS falls again, is left to the conversion bench of the rectifier.
