@@ -35,15 +35,15 @@ namespace eval floating {
 
     variable stand_in 1e9
 
-    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
-# a SPICE number with an optional scale letter
+# a SPICE number with its scale suffix, as Magic writes 2.79864k
 proc floating::value {text} {
     variable scales
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} \
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?$} \
             $text -> number scale]} {
-        error "'$text' is not a value"
+        error "'$text' is not a number"
     }
     if {$scale eq ""} {
         return [expr {double($number)}]

@@ -6,6 +6,7 @@
 #   tclsh studies/bias_cost.tcl -record
 
 source [file join [file dirname [file normalize [info script]]] runaway.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts floating_nodes.tcl]
 
 namespace eval bias_cost {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -291,20 +292,6 @@ proc bias_cost::flat_text {cell} {
     return "$text.ends\n"
 }
 
-# a SPICE number with its scale suffix, as Magic writes 2.79864k
-proc bias_cost::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?$} \
-        $text -> mantissa suffix]} {
-        error "'$text' is not a number"
-    }
-    set scale 1
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {double($mantissa) * $scale}]
-}
-
 proc bias_cost::is_fet {model} {
     return [regexp {^sky130_fd_pr__[np]fet_} $model]
 }
@@ -434,8 +421,8 @@ proc bias_cost::edit_fingers {cell} {
         }
         lassign [dict get $groups $key] first sums
         foreach name {w ad as pd ps} {
-            dict set sums $name [expr {[spice_number [dict get $sums $name]] \
-                + [spice_number [dict get $params $name]]}]
+            dict set sums $name [expr {[floating::value [dict get $sums $name]] \
+                + [floating::value [dict get $params $name]]}]
         }
         dict set groups $key [list $first $sums]
     }
@@ -445,7 +432,7 @@ proc bias_cost::edit_fingers {cell} {
         set params {}
         foreach {name value} [dict get $element params] {
             if {$name in {w ad as pd ps}} {
-                set value [format %.6g [spice_number [dict get $sums $name]]]
+                set value [format %.6g [floating::value [dict get $sums $name]]]
             }
             lappend params $name $value
         }
@@ -512,8 +499,8 @@ proc bias_cost::edit_segments {cell} {
         set far_first [lindex $first_nodes [expr {1 - $first_position}]]
         set far_second [lindex $second_nodes [expr {1 - $second_position}]]
         dict set first_element nodes [list $far_first $far_second [lindex $first_nodes 2]]
-        dict set first_params l [format %.6g [expr {[spice_number [dict get $first_params l]] \
-            + [spice_number [dict get $second_params l]]}]]
+        dict set first_params l [format %.6g [expr {[floating::value [dict get $first_params l]] \
+            + [floating::value [dict get $second_params l]]}]]
         dict set first_element params $first_params
         lset elements $first_index $first_element
         set kept {}

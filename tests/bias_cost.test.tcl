@@ -103,13 +103,6 @@ harness::case "ratio: zero, negative or missing values fail" {
     harness::refused {two positive numbers} {bias_cost::ratio "" 3}
     harness::refused {two positive numbers} {bias_cost::ratio 3 nan}
 }
-harness::case "SPICE numbers take their scale" {
-    harness::near 2798.64 [bias_cost::spice_number 2.79864k] 1e-9
-    harness::near 1e6 [bias_cost::spice_number 1MEG] 1e-6
-    harness::near 3.5e-6 [bias_cost::spice_number 3.5u] 1e-15
-    harness::near 0.001 [bias_cost::spice_number 1e-3] 1e-15
-    harness::refused {not a number} {bias_cost::spice_number 2.7kk}
-}
 
 # extracted netlists
 

@@ -41,11 +41,17 @@ harness::case "values are read with their scale letters" {
     harness::near 1e15 [floating::value 1e15] 1
     harness::near 2.5e-3 [floating::value 2.5m] 1e-12
     harness::near 4.7e3 [floating::value 4.7K] 1e-9
+    harness::near 2798.64 [floating::value 2.79864k] 1e-9
+    harness::near 1e6 [floating::value 1MEG] 1e-6
+    harness::near 3.5e-6 [floating::value 3.5u] 1e-15
+    harness::near 0.001 [floating::value 1e-3] 1e-15
+    harness::near 2.54e-5 [floating::value 1mil] 1e-15
 }
 harness::case "a value with a stray letter or word fails" {
-    harness::refused {'1x5' is not a value} {floating::value 1x5}
-    harness::refused {'kohm' is not a value} {floating::value kohm}
-    harness::refused {line 3 cannot be read: '1x5' is not a value} {listed garbled_value}
+    harness::refused {'1x5' is not a number} {floating::value 1x5}
+    harness::refused {'kohm' is not a number} {floating::value kohm}
+    harness::refused {not a number} {floating::value 2.7kk}
+    harness::refused {line 3 cannot be read: '1x5' is not a number} {listed garbled_value}
     harness::refused {line 3 cannot be read: R1 VDD GND 10 kohm} {listed extra_word}
     harness::refused {line 3 gives a resistor no value} {listed no_value}
 }
