@@ -109,6 +109,9 @@ proc floating::element {subckts number line} {
         set nodes [lrange $raw 1 2]
     } elseif {[dict exists $elements $letter]} {
         set rule [dict get $elements $letter]
+        if {[llength $words] < [lindex $rule 0] + 2} {
+            error "line $number gives no value or model after [lindex $rule 0] nodes: $line"
+        }
         set nodes [lrange $words 1 [lindex $rule 0]]
     } else {
         error "line $number cannot be read: $line"

@@ -67,8 +67,9 @@ harness::case "an element or a kit device without a rule fails" {
     harness::refused {places sky130_fd_pr__pnp_05v5_W0p68L0p68, which is not a known kit device} \
         {listed unknown_device}
 }
-harness::case "a device with too few nodes or a placed subcircuit fails" {
+harness::case "a device or element with too few words or a placed subcircuit fails" {
     harness::refused {line 3 gives 3 nodes where 4 are needed} {listed garbled_nodes}
+    harness::refused {line 4 gives no value or model after 2 nodes: C1 VDD 1f} {listed garbled_capacitor}
     harness::refused {line 3 places inner, and only a flat netlist} {listed hierarchical}
 }
 
